@@ -1,0 +1,29 @@
+CONFIG := signoff/neuron.toml
+PYTHON ?= python3
+
+.PHONY: all trimmed test unit signoff bench crossings clean
+
+all: trimmed
+
+# The neuron trimmed and firing at typical: the trim search, then the charge to fire.
+trimmed:
+	signoff sim $(CONFIG) trim --corner tt
+	signoff sim $(CONFIG) main --corner tt
+
+# Everything CI runs: the measurement code's tests, then the whole sign-off.
+test: unit signoff
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff:
+	signoff run $(CONFIG)
+
+# One bench at one corner while designing: make bench BENCH=pulse CORNER=ss
+BENCH ?= pulse
+CORNER ?= tt
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

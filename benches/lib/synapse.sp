@@ -1,0 +1,25 @@
+* Synaptic input as in use: a kit NMOS cascode mirror sink, switched by a stack of short lv NMOS.
+* The short devices leak least at ff_hot (long lv NMOS have the lower threshold), and three
+* in series keep the idle pin below 0.1 nA there. The cascode holds the sink within about 1 %
+* of its reference over the pin's swing.
+.subckt synapse line ctrl vsup vss params: iset=50n
+iset vsup refc {iset}
+xrefc refc refc ref vss sg13_lv_nmos w=1u l=1u
+xref ref ref vss vss sg13_lv_nmos w=1u l=4u
+xsink low ref vss vss sg13_lv_nmos w=1u l=4u
+xcasc mid refc low vss sg13_lv_nmos w=1u l=1u
+xgate1 line ctrl s1 vss sg13_lv_nmos w=0.6u l=0.13u
+xgate2 s1 ctrl s2 vss sg13_lv_nmos w=0.6u l=0.13u
+xgate3 s2 ctrl mid vss sg13_lv_nmos w=0.6u l=0.13u
+cline line vss 50f
+.ends synapse
+
+* Reference sink as the system draws it: a kit NMOS cascode mirror, always on.
+.subckt refsink line vsup vss params: iset=10n
+iset vsup refc {iset}
+xrefc refc refc ref vss sg13_lv_nmos w=1u l=1u
+xref ref ref vss vss sg13_lv_nmos w=1u l=4u
+xsink low ref vss vss sg13_lv_nmos w=1u l=4u
+xcasc line refc low vss sg13_lv_nmos w=1u l=1u
+cline line vss 50f
+.ends refsink

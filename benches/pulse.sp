@@ -1,0 +1,43 @@
+Rouvel output pulse: width at half supply into 100 fF, and spikes per crossing
+
+.include ../cells/core.spice
+.include ../cells/neuron.spice
+.include lib/synapse.sp
+
+* SUPPLY AND REFERENCE
+vsupply vdd 0 {vdd}
+vbench vbench 0 1.5
+xiref iref vbench 0 refsink iset=10n
+
+* NEURON at code 1000
+xneuron vdd 0 iref in1 in2 in3 in4 trim3 trim2 trim1 trim0 rst spike neuron
+cspike spike 0 100f
+
+* INPUT: 50 nA on in1
+xsyn1 in1 gate1 vbench 0 synapse iset=50n
+xsyn2 in2 gate0 vbench 0 synapse iset=50n
+xsyn3 in3 gate0 vbench 0 synapse iset=50n
+xsyn4 in4 gate0 vbench 0 synapse iset=50n
+vgate1 gate1_src 0 {vdd}
+rgate1 gate1_src gate1 1k
+rgate0 gate0 0 1k
+
+* TRIM AND RESET
+vtrim3 trim3_src 0 {vdd}
+rtrim3 trim3_src trim3 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+vrst rst_src 0 pwl(0 {vdd} 40u {vdd} 40.002u 0)
+rrst rst_src rst 1k
+
+.tran 0.1n 45u 0 5n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata pulse.txt v(spike) v(xneuron.xcore.q) v(xneuron.xcore.hold)
+echo "pulse_runs = 1"
+.endc
+.end

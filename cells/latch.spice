@@ -1,0 +1,39 @@
+* Junction areas: as/ad/ps/pd left at zero so the kit computes them from z1/z2.
+
+.subckt latch vdd vdd_det vss vbp det2 r q qb
+
+* SET SIDE, qb = NOR(det2, q) on vdd_det
+* starve 3 nA, set by width at the vbp master's length (2u/10u at 10 nA)
+xstarve  vdd_det vbp  sp1    vdd_det sg13_lv_pmos w=0.6u l=10u
+xpset    sp1     det2 sp2    vdd_det sg13_lv_pmos w=0.3u l=0.13u
+xpq      sp2     q    qb     vdd_det sg13_lv_pmos w=0.3u l=0.13u
+* small det2 gates keep the detector load near 1 fF
+xnset    qb      det2 block  vss     sg13_lv_nmos w=0.3u l=0.13u
+xnq      qb      q    block  vss     sg13_lv_nmos w=0.5u l=0.13u
+xblock   block   rb   vss    vss     sg13_lv_nmos w=1u l=0.13u
+
+* CLEAR DOMINANCE
+* While r is high this device lifts qb at full strength and the blocker above
+* opens the set pull-down, so qb never waits for the starved stack.
+xpclear  qb      rb   vdd    vdd     sg13_lv_pmos w=1u l=0.13u
+xpinv    rb      r    vdd    vdd     sg13_lv_pmos w=0.6u l=0.13u
+xninv    rb      r    vss    vss     sg13_lv_nmos w=0.3u l=0.13u
+
+* CLEAR SIDE, q = NOR(r, qb) on vdd
+xpr      vdd     r    cp1    vdd     sg13_lv_pmos w=1u l=0.13u
+xpqb     cp1     qb   q      vdd     sg13_lv_pmos w=1u l=0.13u
+xnr      q       r    vss    vss     sg13_lv_nmos w=0.5u l=0.13u
+xnqb     q       qb   vss    vss     sg13_lv_nmos w=0.5u l=0.13u
+
+* POWER-UP BIAS
+* The MIM ties qb to vdd so that the latch wakes clear while the starve
+* current is still absent.
+xcup     vdd     qb   cap_cmim w=1.2u l=1.2u
+
+* WIRE LOADS (estimates)
+xwqb     qb    vss cparasitic c=1f
+xwq      q     vss cparasitic c=1f
+xwrb     rb    vss cparasitic c=0.5f
+xwblock  block vss cparasitic c=0.3f
+xwsp     sp2   vss cparasitic c=0.3f
+.ends latch

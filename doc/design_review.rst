@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and
+worked concrete cases through it by hand. No simulation was run for that review. Each finding
+below is kept with the test or run of this project that covers it. A second reading of the plan
+and the specification later raised four more cases (S1 to S4), also found without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 4-clock trim frame hands the decision the flag sampled at the release itself, so no
+       code fires, every bit stays set and the search ends at 1111 (about 65 fC at tt).
+     - fatal
+     - 5-clock frame: the flag is sampled exactly 2 us after the release, passes a second
+       flop, and the decision is taken at the next frame's first edge (``rtl/trim_sar.sv``).
+     - trim bench at tt, ss and ff and in mismatch (q_fire_trimmed); the trim search's own
+       bench with spikes at 1.9 us, 2.1 us and near the sampling edge is not written yet
+       (pending)
+   * - R2
+     - The latch cannot re-arm: after the clear, qb rises through the starved stack for
+       about 300 ns while r falls first, so the latch sets again and spike becomes a train.
+     - fatal
+     - Clear-dominant latch: while r is high a full-strength PMOS lifts qb and a series
+       NMOS blocks the set pull-down; r holds until det2 is low and qb is high.
+     - pulse bench (spikes_per_crossing, latch_q_after_v); main and supply benches count
+       spikes
+   * - R3
+     - Power-up fires the neuron: charging the input pins through the mirror copies
+       100-200 fC onto mem, the starved latch wakes set, and without iref nothing clears it.
+     - fatal
+     - Power-on hold (``cells/por.spice``) holds the clear and the reset device from the
+       start of the ramp until some 20 us after it, and while iref is absent.
+     - powerup bench at every corner (powerup_no_pulse, powerup_membrane)
+   * - R4
+     - A 1 GOhm bench shunt on each idle pin puts 3-4 nA on mem through the mirror, more
+       than the leak, so an idle neuron fires and the model's 5 nA point sees 7.6 nA.
+     - serious
+     - Inputs are driven as in use by a kit NMOS mirror sink behind three short lv NMOS
+       switches (``benches/lib/synapse.sp``); every linear shunt, iref's too, is 100 GOhm.
+     - supply bench (spikes_idle = 0)
+   * - R5
+     - Four separate input mirrors park about 25 fC on their gates between round-robin
+       pulses, so the main bench fires at 112-125 fC.
+     - serious
+     - One summing mirror whose diode carries the total; every bench starts its input
+       before the release of reset.
+     - main bench at tt and every corner (four_inputs_tt, four_inputs)
+   * - R6
+     - A delay tripped at a weak-inversion NMOS gate voltage spreads the pulse 2.2 times
+       from ss_cold to ff_hot against the window's 2.14.
+     - serious
+     - The delay capacitor is tripped by a plain inverter near half supply
+       (``cells/delay.spice``); width centred near 55 ns.
+     - pulse bench at every corner and in mismatch (pulse_width, pulse_width_mismatch)
+   * - R7
+     - The drift budget ignored the trim residual: 20 % drift on a code trimmed to 103 fC
+       gives 123.6 fC.
+     - serious
+     - Drift on one code held to 16 % (switching point 5 %, t_det 3 %, mirror 2 %, input
+       node 2 %, leak 2 %, supply 2 %).
+     - trim bench over 3 x 3 supply and temperature points at tt, ss and ff (q_fire_pvt)
+   * - R8
+     - CI time: the locked rows imply about 220 runs, and a detector deck with a slow full
+       ramp takes about 1000 s a run.
+     - serious
+     - Per-deck step limits; the detector ramps each code only from 50 mV below its
+       switching point; the README keeps the time of each bench.
+     - the README's bench timing table; CI's elapsed time
+   * - T
+     - Trim law: four legs in parallel with one input device give a logarithmic law whose
+       first step is the largest, which cannot hold 6 % steps over a 35 % span.
+     - risk
+     - See the trim law note in ``doc/notes``.
+     - sweep bench at every corner and in mismatch (trim_sweep_step)

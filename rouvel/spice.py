@@ -1,0 +1,61 @@
+"""Runs of ngspice for the command benches, under signoff's environment."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from rouvel.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+DONE = "rouvel run complete"
+
+# A line of these in the log voids the run.
+FATAL = re.compile(r"(?im)^.*(\berror\b|timestep too small|singular matrix|simulation interrupted"
+                   r"|no such vector|not converg|doanalyses).*$")
+
+
+class Point:
+    """The corner and the supply and temperature that signoff asks for."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(name)]
+        if missing:
+            raise MeasureError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.corner = environ.get("SIGNOFF_CORNER", "")
+
+
+def build_sar(folder):
+    """The trim search synthesised from its RTL to XSPICE gates, in the run's folder."""
+    from rouvel import gates
+    target = folder / "trim_sar_gates.sp"
+    gates.write(target)
+    return target.name
+
+
+def run(folder, deck_text, name="run"):
+    """Run one deck in batch mode; fail on any error line or a missing completion mark."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line.strip() for line in FATAL.findall(text)]
+    if result.returncode != 0 or bad or DONE not in text:
+        reason = bad[0] if bad else f"exit {result.returncode}" if result.returncode else "the run did not complete"
+        raise MeasureError(f"ngspice {deck}: {reason} (see {log})")
+    return text
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
