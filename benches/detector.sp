@@ -56,7 +56,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam vsw = $&switch_v
   reset
   tran 10n 75u 0 50n
-  wrdata detector_$code.txt i(vdet) v(mem) v(xcore.det2)
+  wrdata detector_{$code}.txt i(vdet) v(mem) v(xcore.det2)
   echo "switch_v_$code = $&switch_v"
 end
 .endc

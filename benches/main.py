@@ -46,7 +46,7 @@ def main():
     control = "\n".join([
         rig.search_control(),
         f"alterparam t_first = {first:g}",
-        rig.measure_control(point.vdd, point.temp, stop, "pulses", step="20n"),
+        rig.measure_control(point.vdd, point.temp, stop, "pulses", step="100n" if after_idle else "20n"),
     ])
     spice.run(point.folder, rig.deck(point, logic, GATES, control, "trim search, then input pulses on four inputs"))
 

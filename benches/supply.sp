@@ -6,7 +6,9 @@ Rouvel supply current: one burst of 12 input pulses per millisecond, after an id
 
 
 * SUPPLY AND REFERENCE
-vsupply vdd 0 {vdd}
+* The supply ramps over 10 us from an uncharged circuit (uic): the nA bias has no reliable DC
+* operating point in ngspice, and reset is released well after the power-on hold has let go.
+vsupply vdd 0 pwl(0 0 10u {vdd})
 vbench vbench 0 1.5
 xiref iref vbench 0 refsink iset=10n
 
@@ -34,10 +36,10 @@ rtrim3 trim3_src trim3 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
-vrst rst_src 0 pwl(0 {vdd} 40u {vdd} 40.002u 0)
+vrst rst_src 0 pwl(0 0 10u {vdd} 40u {vdd} 40.002u 0)
 rrst rst_src rst 1k
 
-.tran 10n 2000u 0 200n
+.tran 10n 2000u 0 200n uic
 
 .control
 set wr_singlescale

@@ -8,7 +8,9 @@ Rouvel trim law: charge to fire under a constant 50 nA for all 16 codes
 .csparam vsup_c={vdd}
 
 * SUPPLY AND REFERENCE
-vsupply vdd 0 {vdd}
+* The supply ramps over 10 us from an uncharged circuit (uic): the nA bias has no reliable DC
+* operating point in ngspice, and reset is released well after the power-on hold has let go.
+vsupply vdd 0 pwl(0 0 10u {vdd})
 vbench vbench 0 1.5
 xiref iref vbench 0 refsink iset=10n
 
@@ -35,7 +37,7 @@ rtrim3 trim3_src trim3 1k
 rtrim2 trim2_src trim2 1k
 rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
-vrst rst_src 0 pwl(0 {vdd} 40u {vdd} 40.002u 0)
+vrst rst_src 0 pwl(0 0 10u {vdd} 40u {vdd} 40.002u 0)
 rrst rst_src rst 1k
 
 
@@ -53,8 +55,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code1 = $&bit1
   alterparam code0 = $&bit0
   reset
-  tran 1n 46u 0 10n
-  wrdata sweep_$code.txt i(vm1) v(spike) v(trim3) v(trim2) v(trim1) v(trim0) v(xneuron.xcore.hold)
+  tran 1n 46u 0 10n uic
+  wrdata sweep_{$code}.txt i(vm1) v(spike) v(trim3) v(trim2) v(trim1) v(trim0) v(xneuron.xcore.hold)
 end
 echo "sweep_runs = 16"
 .endc

@@ -29,6 +29,7 @@ def main():
     code = read_search(point.folder / "search.txt")
     print(f"code found {code:04b}", file=sys.stderr)
     spice.figure("code", code)
+    spice.figure("search_margin_us", search_margin(point.folder / "search.txt"))
     spice.figure("q_fire_fc", charge(point.folder / "trimmed.txt", point.vdd, code))
     if nominal:
         spice.figure("q_fire_untrimmed_fc", charge(point.folder / "untrimmed.txt", rig.SEARCH_VDD, rig.START_CODE))
@@ -39,6 +40,12 @@ def read_search(path):
     if table["v(sar_done)"][-1] < 0.8 * rig.SEARCH_VDD:
         raise measure.MeasureError(f"{path}: the search did not finish")
     return measure.decode_code([table[f"v(trim{bit})"][-1] for bit in (3, 2, 1, 0)], rig.SEARCH_VDD)
+
+
+def search_margin(path):
+    """Time from the release of the power-on hold to the search's first frame, in us."""
+    table = measure.read_table(path, ["time", "v(rst)", "v(xneuron.xcore.hold)"])
+    return measure.search_margin(table["time"], table["v(rst)"], table["v(xneuron.xcore.hold)"], rig.SEARCH_VDD) * 1e6
 
 
 def charge(path, vdd, code):

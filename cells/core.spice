@@ -8,8 +8,9 @@ xdelay vdd vss vbp vbn q det2 qb r delay
 xpor vdd vss vbp vbn hold por
 
 * MEMBRANE
-* 12.25u x 12.25u of MIM, 225 fF; with the detector's gates and the drains on mem about 260 fF
-xcmem mem vss cap_cmim w=12.25u l=12.25u
+* 9.7u x 9.7u of MIM, about 140 fF. The detector's gates, the mirror and cancel drains and the
+* wires bring mem to about 220 fF, which centres code 1000 near 103 fC at tt (run: sweep at tt).
+xcmem mem vss cap_cmim w=9.7u l=9.7u
 
 * LATCH CLEAR, clear = r or hold
 xpclr1 clr_mid r clr_n1 vdd sg13_lv_pmos w=1u l=0.13u

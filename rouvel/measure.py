@@ -122,6 +122,18 @@ def charge_to_fire(time, pin_current, spike, release, vdd):
     return integral(time, pin_current, release, fired) * 1e15
 
 
+def search_margin(time, frame_reset, hold, vdd):
+    """Time from the release of the power-on hold to the trim search's first frame, in s.
+
+    The first frame is the first rise of the search's membrane reset. A first frame that comes
+    while the hold is still asserted (the hold released later, or not at all) is an error."""
+    first = crossing(time, frame_reset, vdd / 2, "rise")
+    if sample(time, hold, first) > vdd / 2:
+        raise MeasureError(f"the search's first frame at {first * 1e6:.2f} us comes while the power-on hold is asserted")
+    released = crossing(time, hold, vdd / 2, "fall")
+    return first - released
+
+
 def pulse_widths(time, value, level):
     """Widths of the complete high pulses through level, in s."""
     check_time(time)

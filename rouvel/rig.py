@@ -18,7 +18,7 @@ START_CODE = 0b1000
 
 RIG = """
 * SUPPLY AND REFERENCE
-vsupply vdd 0 {vsup}
+vsupply vdd 0 pwl(0 0 10u {vsup})
 vbench vbench 0 1.5
 xiref iref vbench 0 refsink iset=10n
 
@@ -52,7 +52,7 @@ rtrim2 trim2_src trim2 1k
 rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
 rrst rst_src rst 1k
-vbench_rst bench_rst 0 pwl(0 {vsup} {t_release} {vsup} {t_release+2n} 0)
+vbench_rst bench_rst 0 pwl(0 0 10u {vsup} {t_release} {vsup} {t_release+2n} 0)
 
 * TRIM SEARCH: the RTL synthesised to XSPICE gates, clocked at 1 MHz
 vclk clk_src 0 pulse(0 {vsup} 0.5u 2n 2n 498n 1u)
@@ -68,10 +68,12 @@ asar_out [dtrim3 dtrim2 dtrim1 dtrim0 dmem_rst ddone] [sar_trim3 sar_trim2 sar_t
 """
 
 
-# RELEASE
-# ngspice finds no DC operating point for the nA bias at some corners and starts from a transient
-# one, which the power-on hold takes for a power-up. Every measurement therefore holds reset until
-# well after the hold has let go, and checks that it has.
+# POWER-UP AND RELEASE
+# Every run starts with a 10 us supply ramp from an uncharged circuit (uic): ngspice finds no
+# reliable DC operating point for the nA bias, and a chip starts so too. The search itself begins
+# with the ramp, its reset released at 0.2 us and start asserted at 2 us while the power-on hold
+# still holds mem, so the search's own wait is exercised in every trim run. A measurement holds
+# reset until well after the hold has let go, and checks that it has.
 RELEASE_S = 40e-6
 
 
@@ -113,8 +115,8 @@ def deck(point, logic, gates, control, title):
 def search_control():
     """Run the search at 27 C and 1.2 V, record it, and apply its code to the bench drivers."""
     return f"""option temp={SEARCH_TEMP:g}
-tran 10n {SEARCH_STOP_S:g} 0 20n
-wrdata search.txt v(trim3) v(trim2) v(trim1) v(trim0) v(sar_done) v(rst) v(spike)
+tran 10n {SEARCH_STOP_S:g} 0 20n uic
+wrdata search.txt v(trim3) v(trim2) v(trim1) v(trim0) v(sar_done) v(rst) v(spike) v(xneuron.xcore.hold)
 let last = length(v(trim3)) - 1
 let bit3 = v(trim3)[last] gt {SEARCH_VDD / 2:g}
 let bit2 = v(trim2)[last] gt {SEARCH_VDD / 2:g}
@@ -132,7 +134,7 @@ def measure_control(vdd, temp, stop, name, iin1=I_TEST, code=None, step="10n"):
     lines = [f"alterparam vsup = {vdd:g}", f"alterparam iin1 = {iin1:g}"]
     if code is not None:
         lines += [f"alterparam code{bit} = {(code >> bit) & 1}" for bit in (3, 2, 1, 0)]
-    lines += ["reset", f"option temp={temp:g}", f"tran 1n {stop:g} 0 {step}",
+    lines += ["reset", f"option temp={temp:g}", f"tran 1n {stop:g} 0 {step} uic",
               f"wrdata {name}.txt i(vm1) i(vm2) i(vm3) i(vm4) v(spike) v(rst) v(trim3) v(trim2) v(trim1) v(trim0)"
               " v(xneuron.xcore.hold)"]
     return "\n".join(lines)

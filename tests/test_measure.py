@@ -53,6 +53,35 @@ class Crossing(unittest.TestCase):
             measure.crossing([0, 2, 1], [0, 1.2, 1.2], 0.6)
 
 
+def hold_and_frames(release, first_frame, vdd=1.2, stop=80e-6, step=0.1e-6):
+    """A hold that follows a 10 us supply ramp and falls at release; frame resets from first_frame."""
+    time = [k * step for k in range(int(round(stop / step)) + 1)]
+    hold = [vdd * min(1.0, moment / 10e-6) if moment < release else 0.0 for moment in time]
+    frames = [vdd if moment >= first_frame and (moment - first_frame) % 5e-6 < 1e-6 else 0.0 for moment in time]
+    return time, frames, hold
+
+
+class SearchMargin(unittest.TestCase):
+    def test_known_margin(self):
+        time, frames, hold = hold_and_frames(release=32.05e-6, first_frame=49.55e-6)
+        self.assertAlmostEqual(measure.search_margin(time, frames, hold, 1.2) * 1e6, 17.5, delta=0.1)
+
+    def test_frame_during_hold_fails(self):
+        time, frames, hold = hold_and_frames(release=49.55e-6, first_frame=32.05e-6)
+        with self.assertRaises(MeasureError):
+            measure.search_margin(time, frames, hold, 1.2)
+
+    def test_hold_never_released_fails(self):
+        time, frames, hold = hold_and_frames(release=1.0, first_frame=32.05e-6)
+        with self.assertRaises(MeasureError):
+            measure.search_margin(time, frames, hold, 1.2)
+
+    def test_no_frame_fails(self):
+        time, frames, hold = hold_and_frames(release=32.05e-6, first_frame=1.0)
+        with self.assertRaises(MeasureError):
+            measure.search_margin(time, frames, hold, 1.2)
+
+
 class Integral(unittest.TestCase):
     def test_constant(self):
         self.assertAlmostEqual(measure.integral([0, 1, 2, 3], [2, 2, 2, 2], 0.5, 2.5), 4.0)

@@ -8,6 +8,9 @@ xrefc refc refc ref vss sg13_lv_nmos w=1u l=1u
 xref ref ref vss vss sg13_lv_nmos w=1u l=4u
 xsink low ref vss vss sg13_lv_nmos w=1u l=4u
 xcasc mid refc low vss sg13_lv_nmos w=1u l=1u
+* the reference's decoupling: the diode nodes of a bench mirror are shared by many sinks
+cdec_refc refc vss 200f
+cdec_ref ref vss 200f
 xgate1 line ctrl s1 vss sg13_lv_nmos w=0.6u l=0.13u
 xgate2 s1 ctrl s2 vss sg13_lv_nmos w=0.6u l=0.13u
 xgate3 s2 ctrl mid vss sg13_lv_nmos w=0.6u l=0.13u
@@ -21,5 +24,8 @@ xrefc refc refc ref vss sg13_lv_nmos w=1u l=1u
 xref ref ref vss vss sg13_lv_nmos w=1u l=4u
 xsink low ref vss vss sg13_lv_nmos w=1u l=4u
 xcasc line refc low vss sg13_lv_nmos w=1u l=1u
+* the reference's decoupling; without it trap integration rang on refc at 10 nA
+cdec_refc refc vss 200f
+cdec_ref ref vss 200f
 cline line vss 50f
 .ends refsink
