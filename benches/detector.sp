@@ -3,12 +3,13 @@ Rouvel crowbar: current of vdd_det while mem ramps at 1 V/ms to the switching po
 .include ../cells/core.spice
 .include lib/synapse.sp
 
-.param code3=0 code2=0 code1=0 code0=0 vsw=0.4
 .csparam vsup_c={vdd}
 
 * SUPPLIES AND REFERENCE
-vsupply vdd 0 {vdd}
-vdet vdd_det 0 {vdd}
+* Both supplies ramp over 10 us from an uncharged circuit (uic): the nA bias has no reliable DC
+* operating point in ngspice. vdd_det feeds only the detector and the latch's set side.
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vdet vdd_det 0 pwl(0 0 10u {vdd})
 vbench vbench 0 1.5
 xiref iref vbench 0 refsink iset=10n
 xbias vdd 0 iref vbpc vbn bias
@@ -18,46 +19,50 @@ xcore vdd vdd_det 0 mem iref vbn trim3 trim2 trim1 trim0 rst spike core
 cspike spike 0 100f
 * the mirror's output cascode and the leak load mem in the neuron
 cmem_load mem 0 5f
+rrst rst 0 1k
 
-* MEMBRANE DRIVE: 50 mV below the switching point, 50 us ramp (1 V/ms), 20 us rest
-vlevel level 0 {vsw}
-vramp drive level pwl(0 -0.05 5u -0.05 55u 0 75u 0)
+* FRAMES: after the power-up, code k is tried from 80+100k us for 100 us
+* For the first 2 us of a frame the drive is held at 0.15 V. It then rises at 50 V/ms until det2
+* crosses half supply, and that level (the switching point and a few mV of delay) is held. 2 us
+* later the drive starts again 60 mV below the held level, rises at 1 V/ms and stops where det2
+* crosses: the membrane then rests at the switching point, the firing loop nudging it about that
+* level, for the rest of the frame. The sequencer is the bench's own behavioural logic.
+.param half={vdd / 2}
+vinit init 0 pwl(0 1 80u 1 80.01u 0)
+vframe frame 0 pulse(0 1 80u 10n 10n 2u 100u)
+bctl ctl 0 v = max(v(init), v(frame))
+* found: set where det2 first crosses in the frame
+cfound found 0 1p
+bfound 0 found i = v(ctl) > 0.5 ? -v(found) * 1e-5 : (v(xcore.det2) > half ? (1 - v(found)) * 1e-5 : 0)
+* level: the drive, tracked until found, then held
+clevel level 0 1p
+blevel 0 level i = v(found) < 0.5 ? (v(ramp) - v(level)) * 1e-5 : 0
+* since: time since found, 1 V per us
+csince since 0 1p
+bsince 0 since i = v(found) > 0.5 ? 1u : -v(since) * 1e-5
+cramp ramp 0 1p
+bramp 0 ramp i = v(ctl) > 0.5 ? (0.15 - v(ramp)) * 1e-5 : (v(found) < 0.5 ? 50n : (v(since) < 2 ? (v(level) - 0.06 - v(ramp)) * 1e-5 : (v(xcore.det2) < half ? 1n : 0)))
+* the drive reaches mem through 100 Ohm
+edrive drive 0 ramp 0 1
 rdrive drive mem 100
 
-* TRIM AND RESET
-vtrim3 trim3_src 0 {code3*vdd}
-vtrim2 trim2_src 0 {code2*vdd}
-vtrim1 trim1_src 0 {code1*vdd}
-vtrim0 trim0_src 0 {code0*vdd}
+* TRIM: square waves whose periods double with the bit, switching 0.1 us into each frame
+vtrim0 trim0_src 0 pulse(0 {vdd} 180.1u 2n 2n 99.996u 200u)
+vtrim1 trim1_src 0 pulse(0 {vdd} 280.1u 2n 2n 199.996u 400u)
+vtrim2 trim2_src 0 pulse(0 {vdd} 480.1u 2n 2n 399.996u 800u)
+vtrim3 trim3_src 0 pulse(0 {vdd} 880.1u 2n 2n 799.996u 1600u)
 rtrim3 trim3_src trim3 1k
 rtrim2 trim2_src trim2 1k
 rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
-rrst rst 0 1k
 
+.tran 10n 1680u 0 50n uic
 
 .control
 set wr_singlescale
 set wr_vecnames
-let half = vsup_c / 2
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let value = $code
-  let bit3 = floor(value/8)
-  let bit2 = floor(value/4) - 2*floor(value/8)
-  let bit1 = floor(value/2) - 2*floor(value/4)
-  let bit0 = value - 2*floor(value/2)
-  alterparam code3 = $&bit3
-  alterparam code2 = $&bit2
-  alterparam code1 = $&bit1
-  alterparam code0 = $&bit0
-  reset
-  dc vlevel 0.05 1.0 2m
-  meas dc switch_v find v(mem) when v(xcore.det2)=half rise=1
-  alterparam vsw = $&switch_v
-  reset
-  tran 10n 75u 0 50n
-  wrdata detector_{$code}.txt i(vdet) v(mem) v(xcore.det2)
-  echo "switch_v_$code = $&switch_v"
-end
+run
+wrdata detector.txt i(vdet) v(mem) v(xcore.det2) v(trim3) v(trim2) v(trim1) v(trim0) v(found) v(since)
+echo "detector_runs = 1"
 .endc
 .end

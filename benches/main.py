@@ -23,8 +23,7 @@ vpulse4 pulse4 0 pulse(0 {vsup} {t_first+750n} 2n 2n 198n 1u)
 bgate1 gate1_src 0 v = mode > 0.5 ? v(pulse1) : vsup
 bgate2 gate2_src 0 v = mode > 0.5 ? v(pulse2) : 0
 bgate3 gate3_src 0 v = mode > 0.5 ? v(pulse3) : 0
-bgate4 gate4_src 0 v = mode > 0.5 ? v(pulse4) : 0
-.param t_first=1"""
+bgate4 gate4_src 0 v = mode > 0.5 ? v(pulse4) : 0"""
 
 
 def schedule(after_idle):
@@ -43,16 +42,17 @@ def main():
 
     point = spice.Point()
     logic = spice.build_sar(point.folder)
-    control = "\n".join([
-        rig.search_control(),
-        f"alterparam t_first = {first:g}",
-        rig.measure_control(point.vdd, point.temp, stop, "pulses", step="100n" if after_idle else "20n"),
-    ])
-    spice.run(point.folder, rig.deck(point, logic, GATES, control, "trim search, then input pulses on four inputs"))
-
-    search = measure.read_table(point.folder / "search.txt", ["time", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"])
+    spice.run(point.folder, rig.deck(point, logic, GATES, rig.search_control(), "trim search"), "search")
+    search = measure.read_table(point.folder / "search.txt", ["time", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)",
+                                                             "v(sar_done)"])
+    if search["v(sar_done)"][-1] < 0.8 * rig.SEARCH_VDD:
+        raise measure.MeasureError("the search did not finish")
     code = measure.decode_code([search[f"v(trim{bit})"][-1] for bit in (3, 2, 1, 0)], rig.SEARCH_VDD)
     spice.figure("code", code)
+
+    control = rig.measure_control(point.temp, stop, "pulses", step="100n" if after_idle else "20n")
+    spice.run(point.folder, rig.deck(point, logic, GATES, control, "input pulses on four inputs on the code found",
+                                     vsup=point.vdd, mode=1, t_first=first, **rig.code_values(code)), "pulses")
     spice.figure("q_fire_fc", charge(point.folder / "pulses.txt", point.vdd, start))
 
 

@@ -30,10 +30,10 @@ rtrim3 trim3_src trim3 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
-vrst rst_src 0 pwl(0 0 10u {vdd} 40u {vdd} 40.002u 0)
+vrst rst_src 0 pwl(0 0 10u {vdd} 80u {vdd} 80.002u 0)
 rrst rst_src rst 1k
 
-.tran 0.1n 45u 0 5n uic
+.tran 0.1n 85u 0 5n uic
 
 .control
 set wr_singlescale

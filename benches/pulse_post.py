@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rouvel import measure  # noqa: E402
 
-RELEASE_S = 40e-6
+RELEASE_S = 80e-6
 WINDOW_S = 1e-6
 
 

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rouvel import measure  # noqa: E402
 
-RELEASE_S = 40e-6
+RELEASE_S = 80e-6
 BURST_S = 1000e-6
 END_S = 2000e-6
 

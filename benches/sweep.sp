@@ -1,10 +1,9 @@
-Rouvel trim law: charge to fire under a constant 50 nA for all 16 codes
+Rouvel trim law: charge to fire under a constant 50 nA for all 16 codes, one 5 us frame a code
 
 .include ../cells/core.spice
 .include ../cells/neuron.spice
 .include lib/synapse.sp
 
-.param code3=0 code2=0 code1=0 code0=0
 .csparam vsup_c={vdd}
 
 * SUPPLY AND REFERENCE
@@ -29,35 +28,29 @@ rgate1 gate1_src gate1 1k
 rgate0 gate0 0 1k
 
 * TRIM AND RESET
-vtrim3 trim3_src 0 {code3*vdd}
-vtrim2 trim2_src 0 {code2*vdd}
-vtrim1 trim1_src 0 {code1*vdd}
-vtrim0 trim0_src 0 {code0*vdd}
+* After the power-up, code k is tried in frame k: reset high from 79+5k us to 80+5k us, the code
+* set 0.1 us into that, then 4 us of firing from the release. The bits are square waves whose
+* periods double with the bit.
+vtrim0 trim0_src 0 pulse(0 {vdd} 84.1u 2n 2n 4.998u 10u)
+vtrim1 trim1_src 0 pulse(0 {vdd} 89.1u 2n 2n 9.998u 20u)
+vtrim2 trim2_src 0 pulse(0 {vdd} 99.1u 2n 2n 19.998u 40u)
+vtrim3 trim3_src 0 pulse(0 {vdd} 119.1u 2n 2n 39.998u 80u)
 rtrim3 trim3_src trim3 1k
 rtrim2 trim2_src trim2 1k
 rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
-vrst rst_src 0 pwl(0 0 10u {vdd} 40u {vdd} 40.002u 0)
+vrst_power rst_power 0 pwl(0 0 10u {vdd} 80u {vdd} 80.002u 0)
+vrst_frame rst_frame 0 pulse(0 {vdd} 84u 2n 2n 0.998u 5u)
+brst rst_src 0 v = max(v(rst_power), v(rst_frame))
 rrst rst_src rst 1k
 
+.tran 1n 160u 0 10n uic
 
 .control
 set wr_singlescale
 set wr_vecnames
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let value = $code
-  let bit3 = floor(value/8)
-  let bit2 = floor(value/4) - 2*floor(value/8)
-  let bit1 = floor(value/2) - 2*floor(value/4)
-  let bit0 = value - 2*floor(value/2)
-  alterparam code3 = $&bit3
-  alterparam code2 = $&bit2
-  alterparam code1 = $&bit1
-  alterparam code0 = $&bit0
-  reset
-  tran 1n 46u 0 10n uic
-  wrdata sweep_{$code}.txt i(vm1) v(spike) v(trim3) v(trim2) v(trim1) v(trim0) v(xneuron.xcore.hold)
-end
-echo "sweep_runs = 16"
+run
+wrdata sweep.txt i(vm1) v(spike) v(trim3) v(trim2) v(trim1) v(trim0) v(rst) v(xneuron.xcore.hold)
+echo "sweep_runs = 1"
 .endc
 .end

@@ -9,21 +9,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rouvel import measure  # noqa: E402
 
-RELEASE_S = 40e-6
+RELEASE_S = 80e-6
+FRAME_S = 5e-6
+FIRING_S = 4e-6
 
 
 def charges(folder, vdd):
+    """Charge to fire for codes 0 to 15, one frame each, from sweep.txt in the run's folder."""
+    path = Path(folder) / "sweep.txt"
+    table = measure.read_table(path, ["time", "i(vm1)", "v(spike)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)",
+                                      "v(xneuron.xcore.hold)"])
+    time = table["time"]
+    if measure.sample(time, table["v(xneuron.xcore.hold)"], RELEASE_S) > vdd / 2:
+        raise measure.MeasureError(f"{path}: the power-on hold is still asserted at the release")
     found = []
     for code in range(16):
-        path = Path(folder) / f"sweep_{code}.txt"
-        table = measure.read_table(path, ["time", "i(vm1)", "v(spike)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)",
-                                          "v(xneuron.xcore.hold)"])
-        if measure.sample(table["time"], table["v(xneuron.xcore.hold)"], RELEASE_S) > vdd / 2:
-            raise measure.MeasureError(f"{path}: the power-on hold is still asserted at the release")
-        applied = measure.decode_code([table[f"v(trim{bit})"][-1] for bit in (3, 2, 1, 0)], vdd)
+        release = RELEASE_S + code * FRAME_S
+        applied = measure.decode_code([measure.sample(time, table[f"v(trim{bit})"], release) for bit in (3, 2, 1, 0)],
+                                      vdd)
         if applied != code:
-            raise measure.MeasureError(f"{path}: code {applied:04b} applied, {code:04b} asked")
-        found.append(measure.charge_to_fire(table["time"], table["i(vm1)"], table["v(spike)"], RELEASE_S, vdd))
+            raise measure.MeasureError(f"{path}: code {applied:04b} applied in frame {code}")
+        fired = measure.crossing(time, table["v(spike)"], vdd / 2, "rise", after=release)
+        if fired > release + FIRING_S:
+            raise measure.MeasureError(f"{path}: code {code:04b} did not fire within {FIRING_S * 1e6:g} us")
+        found.append(measure.charge_to_fire(time, table["i(vm1)"], table["v(spike)"], release, vdd))
     return found
 
 

@@ -21,17 +21,21 @@ def main():
     point = spice.Point()
     logic = spice.build_sar(point.folder)
     nominal = abs(point.vdd - rig.SEARCH_VDD) < 1e-6 and abs(point.temp - rig.SEARCH_TEMP) < 1e-6
-    control = [rig.search_control(), rig.measure_control(point.vdd, point.temp, STOP_S, "trimmed")]
-    if nominal:
-        control.append(rig.measure_control(rig.SEARCH_VDD, rig.SEARCH_TEMP, STOP_S, "untrimmed", code=rig.START_CODE))
-    spice.run(point.folder, rig.deck(point, logic, GATES, "\n".join(control), "trim search and charge to fire"))
 
+    spice.run(point.folder, rig.deck(point, logic, GATES, rig.search_control(), "trim search"), "search")
     code = read_search(point.folder / "search.txt")
     print(f"code found {code:04b}", file=sys.stderr)
     spice.figure("code", code)
     spice.figure("search_margin_us", search_margin(point.folder / "search.txt"))
+
+    spice.run(point.folder, rig.deck(point, logic, GATES, rig.measure_control(point.temp, STOP_S, "trimmed"),
+                                     "charge to fire on the code found", vsup=point.vdd, mode=1, iin1=rig.I_TEST,
+                                     **rig.code_values(code)), "trimmed")
     spice.figure("q_fire_fc", charge(point.folder / "trimmed.txt", point.vdd, code))
     if nominal:
+        spice.run(point.folder, rig.deck(point, logic, GATES, rig.measure_control(point.temp, STOP_S, "untrimmed"),
+                                         "charge to fire before trim", mode=1, iin1=rig.I_TEST,
+                                         **rig.code_values(rig.START_CODE)), "untrimmed")
         spice.figure("q_fire_untrimmed_fc", charge(point.folder / "untrimmed.txt", rig.SEARCH_VDD, rig.START_CODE))
 
 
@@ -43,7 +47,7 @@ def read_search(path):
 
 
 def search_margin(path):
-    """Time from the release of the power-on hold to the search's first frame, in us."""
+    """Time from the release of the power-on hold to the search's first trial, in us."""
     table = measure.read_table(path, ["time", "v(rst)", "v(xneuron.xcore.hold)"])
     return measure.search_margin(table["time"], table["v(rst)"], table["v(xneuron.xcore.hold)"], rig.SEARCH_VDD) * 1e6
 

@@ -53,7 +53,15 @@ xwr r vss cparasitic c=1f
 xwclear clear vss cparasitic c=1f
 xwhold hold vss cparasitic c=1f
 xwreset reset vss cparasitic c=1f
-xwres_n res_n vss cparasitic c=0.5f
-xwq_n q_n vss cparasitic c=0.5f
+xwres_n res_n vss cparasitic c=1f
+xwq_n q_n vss cparasitic c=1f
 xwspike spike vss cparasitic c=3f
+* every internal node carries at least 1 fF, as a drawn node does in wire, vias and junctions
+xwqb      qb     vss cparasitic c=1f
+xwclr_mid clr_mid vss cparasitic c=1f
+xwclr_n1  clr_n1 vss cparasitic c=1f
+xwres_a   res_a  vss cparasitic c=1f
+xwres_b   res_b  vss cparasitic c=1f
+xwres_c   res_c  vss cparasitic c=1f
+xwreset_mid reset_mid vss cparasitic c=1f
 .ends core

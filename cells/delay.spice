@@ -72,11 +72,19 @@ xnr      r     rn   vss   vss sg13_lv_nmos w=0.3u l=0.13u
 * WIRE LOADS (estimates)
 xwcd     cd    vss cparasitic c=1f
 xwloc    vloc  vss cparasitic c=1f
-xwsense  sense vss cparasitic c=0.3f
-xwrn     rn    vss cparasitic c=0.5f
+xwsense  sense vss cparasitic c=1f
+xwrn     rn    vss cparasitic c=1f
 xwr      r     vss cparasitic c=2f
-xwidle   idle  vss cparasitic c=0.5f
-xwfire   fire  vss cparasitic c=0.5f
-xwtrip   trip  vss cparasitic c=0.5f
-xwrelb   relb  vss cparasitic c=0.5f
+xwidle   idle  vss cparasitic c=1f
+xwfire   fire  vss cparasitic c=1f
+xwtrip   trip  vss cparasitic c=1f
+xwrelb   relb  vss cparasitic c=1f
+* every internal node carries at least 1 fF, as a drawn node does in wire, vias and junctions
+xwip1     ip1    vss cparasitic c=1f
+xwsink    sink   vss cparasitic c=1f
+xwsd      sd     vss cparasitic c=1f
+xwsu      su     vss cparasitic c=1f
+xwrl      rl     vss cparasitic c=1f
+xwhm      hm     vss cparasitic c=1f
+xwhu      hu     vss cparasitic c=1f
 .ends delay

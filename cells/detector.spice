@@ -109,8 +109,8 @@ xsource2 det2 vbp vdd_det vdd_det sg13_lv_pmos w=1.6u l=10u
 
 * WIRE LOADS (estimates)
 xwdet1 det1 vss cparasitic c=1f
-xwfoot foot vss cparasitic c=0.5f
-xwdet2 det2 vss cparasitic c=0.5f
+xwfoot foot vss cparasitic c=1f
+xwdet2 det2 vss cparasitic c=1f
 xwseg0 seg0 vss cparasitic c=0.3f
 xwseg1 seg1 vss cparasitic c=0.3f
 xwseg2 seg2 vss cparasitic c=0.3f

@@ -33,7 +33,10 @@ xcup     vdd     qb   cap_cmim w=1.2u l=1.2u
 * WIRE LOADS (estimates)
 xwqb     qb    vss cparasitic c=1f
 xwq      q     vss cparasitic c=1f
-xwrb     rb    vss cparasitic c=0.5f
-xwblock  block vss cparasitic c=0.3f
-xwsp     sp2   vss cparasitic c=0.3f
+xwrb     rb    vss cparasitic c=1f
+xwblock  block vss cparasitic c=1f
+xwsp     sp2   vss cparasitic c=1f
+* every internal node carries at least 1 fF, as a drawn node does in wire, vias and junctions
+xwsp1     sp1    vss cparasitic c=1f
+xwcp1     cp1    vss cparasitic c=1f
 .ends latch

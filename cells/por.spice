@@ -4,10 +4,11 @@
 
 * TIMER
 * p follows vdd through the MIM during the ramp and is then discharged by
-* about 1 nA (one 0.3u/30u finger of the vbn master), so hold lasts some
-* 20 us after the ramp ends. Without iref the sink is off and hold stays
-* asserted.
-xcp      p     vdd  cap_cmim w=3.8u l=3.8u
+* about 0.6 nA (one 0.3u/30u finger of the vbn master), so hold lasts some
+* 20 us after the ramp ends at tt and ss, less at ff_hot (powerup bench).
+* A 3.8u MIM held 32 us at tt and ss, longer than the search's wait allows
+* for. Without iref the sink is off and hold stays asserted.
+xcp      p     vdd  cap_cmim w=3u l=3u
 xsink    p     vbn  vss   vss sg13_lv_nmos w=0.3u l=30u
 
 * STARVED READ, about 4 nA from vbp
@@ -29,6 +30,8 @@ xnout    hold  ph   vss   vss sg13_lv_nmos w=0.3u l=0.13u
 
 * WIRE LOADS (estimates)
 xwp      p     vss cparasitic c=1f
-xwph     ph    vss cparasitic c=0.5f
+xwph     ph    vss cparasitic c=1f
 xwhold   hold  vss cparasitic c=2f
+* every internal node carries at least 1 fF, as a drawn node does in wire, vias and junctions
+xwsu      su     vss cparasitic c=1f
 .ends por

@@ -78,5 +78,46 @@ and the specification later raised four more cases (S1 to S4), also found withou
      - Trim law: four legs in parallel with one input device give a logarithmic law whose
        first step is the largest, which cannot hold 6 % steps over a 35 % span.
      - risk
-     - See the trim law note in ``doc/notes``.
-     - sweep bench at every corner and in mismatch (trim_sweep_step)
+     - Not fixed. Two recorded attempts (first cut and a side leg) reach about -22 % to +15 %
+       at tt with steps under 6 fC; the span misses by some 13 points at each end, so ss
+       cannot reach 97 fC. See the trim law notes in ``doc/notes``.
+     - sweep bench at every corner and in mismatch (trim_sweep_step); q_fire_trimmed at
+       ss and ff (pending)
+   * - S1
+     - A burst after a millisecond of idle: the idle mirror and the input pins sit far from
+       their working levels, so the first pulses park charge in the pins and the diode, and
+       the membrane receives some 80 fC of a 120 fC burst. Every charge bench started its
+       input before the release of reset and could not see it.
+     - serious
+     - S1_FIX
+     - burst bench (four_inputs_after_idle, every corner): the main bench's pulses start
+       1 ms after the release; supply bench (spikes_per_burst = 1 at tt)
+   * - S2
+     - Charge to fire, its drift over supply and temperature, and power-up are judged only on
+       schematic leaves, while the specification asks for them on the extracted core. A few fF
+       more at det2 than estimated move t_det by tens of ns and the charge by several fC, which
+       the trim cannot remove at 70 C.
+     - serious
+     - Not built yet: the core's configuration is to carry the trim, supply and temperature
+       and power-up rows with the same limits, on the extracted core beside schematic bias,
+       mirror and leak. Meanwhile every node carries at least 1 fF in the benches.
+     - pending (core, core-extracted-rows)
+   * - S3
+     - A trim search started while the power-on hold still holds mem sees no spike in its
+       early frames, keeps every bit and ends near 1111 with done high, some 30 % low.
+     - serious
+     - The search waits 100 clocks after rst_n before its first frame and holds the membrane
+       while it waits (``rtl/trim_sar.sv``); the slowest hold lets go about 66 us after the
+       start of the supply ramp (ss_cold). Every trim run begins with the supply ramp and asserts start
+       2 us into it.
+     - trim bench at every corner and sample (search_after_hold, q_fire_trimmed)
+   * - S4
+     - The power-up rows stop 5 us after the ramp, while the hold still holds, so a spike at
+       the release of the hold cannot be seen.
+     - serious
+     - The powerup bench runs to 150 us, past the slowest release (about 56 us after the
+       ramp at ss_cold); out_peak_v covers the whole run, and the membrane is checked again
+       from 100 to 150 us. The case held: at ss_cold the hold let go while the input pins
+       were still charging through the mirror, and the neuron fired (S4_FINDING).
+     - powerup bench at every corner (powerup_no_pulse, powerup_membrane,
+       powerup_membrane_late)

@@ -123,13 +123,14 @@ def charge_to_fire(time, pin_current, spike, release, vdd):
 
 
 def search_margin(time, frame_reset, hold, vdd):
-    """Time from the release of the power-on hold to the trim search's first frame, in s.
+    """Time from the release of the power-on hold to the trim search's first trial, in s.
 
-    The first frame is the first rise of the search's membrane reset. A first frame that comes
-    while the hold is still asserted (the hold released later, or not at all) is an error."""
-    first = crossing(time, frame_reset, vdd / 2, "rise")
+    The first trial starts where the search first releases the membrane (the first fall of its
+    reset; it may hold the membrane while it waits). A first trial that starts while the hold is
+    still asserted, or a hold that never lets go, is an error."""
+    first = crossing(time, frame_reset, vdd / 2, "fall")
     if sample(time, hold, first) > vdd / 2:
-        raise MeasureError(f"the search's first frame at {first * 1e6:.2f} us comes while the power-on hold is asserted")
+        raise MeasureError(f"the search's first trial at {first * 1e6:.2f} us starts while the power-on hold is asserted")
     released = crossing(time, hold, vdd / 2, "fall")
     return first - released
 

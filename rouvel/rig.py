@@ -1,6 +1,8 @@
-"""The whole neuron with its trim search in one ngspice deck: the search at 27 C and 1.2 V, then the
-measurement at the point's supply and temperature. One ngspice process holds one mismatch sample
-across its runs (alterparam and reset keep it), so the code found is applied to the same circuit."""
+"""The whole neuron with its trim search: the search at 27 C and 1.2 V, then the measurement at the
+point's supply and temperature with the code found. Each is its own ngspice run of the same
+netlist under the same seed, so the code is applied to the same mismatch sample; only the bench's
+parameters differ. (A single process with alterparam and reset would do the same, but ngspice 45
+aborts on reset with XSPICE devices under backward Euler.)"""
 
 from rouvel.spice import DONE, ROOT
 
@@ -13,7 +15,7 @@ I_CAL = Q_CAL_FC * 1e-15 / SAMPLE_WINDOW_S
 I_TEST = 50e-9
 SEARCH_VDD = 1.2
 SEARCH_TEMP = 27.0
-SEARCH_STOP_S = 90e-6
+SEARCH_STOP_S = 125e-6
 START_CODE = 0b1000
 
 RIG = """
@@ -74,7 +76,7 @@ asar_out [dtrim3 dtrim2 dtrim1 dtrim0 dmem_rst ddone] [sar_trim3 sar_trim2 sar_t
 # with the ramp, its reset released at 0.2 us and start asserted at 2 us while the power-on hold
 # still holds mem, so the search's own wait is exercised in every trim run. A measurement holds
 # reset until well after the hold has let go, and checks that it has.
-RELEASE_S = 40e-6
+RELEASE_S = 80e-6
 
 
 def hold_released(table, release, vdd, path):
@@ -88,8 +90,16 @@ def params(**values):
                      for name, value in values.items())
 
 
-def deck(point, logic, gates, control, title):
-    """Deck text: signoff's header and cells, the levels above them, the rig and a control section."""
+def deck(point, logic, gates, control, title, **values):
+    """Deck text: signoff's header and cells, the levels above them, the rig and a control section.
+    Keyword values override the rig's parameters (mode 1 drives trim and reset from the bench)."""
+    # t_first: the main bench's first input pulse, far off unless the bench sets it
+    settings = dict(vsup=SEARCH_VDD, mode=0, code3=1, code2=0, code1=0, code0=0, iin1=I_CAL, I_TEST=I_TEST,
+                    t_release=RELEASE_S, t_first=1.0)
+    unknown = set(values) - set(settings)
+    if unknown:
+        raise ValueError(f"unknown rig parameters: {sorted(unknown)}")
+    settings.update(values)
     parts = [
         f"* {title}",
         f".include {point.header}",
@@ -98,8 +108,7 @@ def deck(point, logic, gates, control, title):
         f".include {ROOT}/cells/neuron.spice",
         f".include {ROOT}/benches/lib/synapse.sp",
         f".include {logic}",
-        params(vsup=SEARCH_VDD, mode=0, code3=1, code2=0, code1=0, code0=0, iin1=I_CAL, I_TEST=I_TEST,
-               t_release=RELEASE_S),
+        params(**settings),
         RIG.replace("{GATES}", gates),
         ".control",
         "set wr_singlescale",
@@ -112,29 +121,20 @@ def deck(point, logic, gates, control, title):
     return "\n".join(parts) + "\n"
 
 
+def code_values(code):
+    """Rig parameters that apply a code from the bench."""
+    return {f"code{bit}": (code >> bit) & 1 for bit in (3, 2, 1, 0)}
+
+
 def search_control():
-    """Run the search at 27 C and 1.2 V, record it, and apply its code to the bench drivers."""
+    """Run the search at 27 C and 1.2 V and record it."""
     return f"""option temp={SEARCH_TEMP:g}
 tran 10n {SEARCH_STOP_S:g} 0 20n uic
-wrdata search.txt v(trim3) v(trim2) v(trim1) v(trim0) v(sar_done) v(rst) v(spike) v(xneuron.xcore.hold)
-let last = length(v(trim3)) - 1
-let bit3 = v(trim3)[last] gt {SEARCH_VDD / 2:g}
-let bit2 = v(trim2)[last] gt {SEARCH_VDD / 2:g}
-let bit1 = v(trim1)[last] gt {SEARCH_VDD / 2:g}
-let bit0 = v(trim0)[last] gt {SEARCH_VDD / 2:g}
-alterparam mode = 1
-alterparam code3 = $&bit3
-alterparam code2 = $&bit2
-alterparam code1 = $&bit1
-alterparam code0 = $&bit0"""
+wrdata search.txt v(trim3) v(trim2) v(trim1) v(trim0) v(sar_done) v(rst) v(spike) v(xneuron.xcore.hold)"""
 
 
-def measure_control(vdd, temp, stop, name, iin1=I_TEST, code=None, step="10n"):
-    """Rerun at a supply and temperature with the code applied, and record the pins and the spike."""
-    lines = [f"alterparam vsup = {vdd:g}", f"alterparam iin1 = {iin1:g}"]
-    if code is not None:
-        lines += [f"alterparam code{bit} = {(code >> bit) & 1}" for bit in (3, 2, 1, 0)]
-    lines += ["reset", f"option temp={temp:g}", f"tran 1n {stop:g} 0 {step} uic",
-              f"wrdata {name}.txt i(vm1) i(vm2) i(vm3) i(vm4) v(spike) v(rst) v(trim3) v(trim2) v(trim1) v(trim0)"
-              " v(xneuron.xcore.hold)"]
-    return "\n".join(lines)
+def measure_control(temp, stop, name, step="10n"):
+    """A run at a temperature from the supply ramp, recording the pins and the spike."""
+    return "\n".join([f"option temp={temp:g}", f"tran 1n {stop:g} 0 {step} uic",
+                      f"wrdata {name}.txt i(vm1) i(vm2) i(vm3) i(vm4) v(spike) v(rst) v(trim3) v(trim2) v(trim1) "
+                      "v(trim0) v(xneuron.xcore.hold)"])

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module trim_sar #(
-    parameter int WAIT_CYCLES = 48  // power-on hold of the neuron, slowest corner, plus margin
+    parameter int WAIT_CYCLES = 100  // slowest power-on hold (about 66 us from the ramp at ss_cold), plus margin
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,7 +16,8 @@ module trim_sar #(
   // POWER-ON WAIT
   // The neuron's power-on hold keeps the membrane at zero for some time after the supply is
   // valid. A frame inside it never fires and would keep every bit, so the first frame waits
-  // until WAIT_CYCLES clocks have passed since rst_n was released.
+  // until WAIT_CYCLES clocks have passed since rst_n was released. A start that comes earlier
+  // is kept pending, and the membrane is held at zero while it waits.
   localparam int WaitWidth = $clog2(WAIT_CYCLES + 1);
 
   logic [WaitWidth-1:0] wait_count;
@@ -87,6 +88,8 @@ module trim_sar #(
         trim      <= 4'b1000;
         mem_rst   <= 1'b1;
         done      <= 1'b0;
+      end else if (start_pending) begin
+        mem_rst <= 1'b1;
       end
     end else begin
       case (phase)

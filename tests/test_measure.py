@@ -53,26 +53,36 @@ class Crossing(unittest.TestCase):
             measure.crossing([0, 2, 1], [0, 1.2, 1.2], 0.6)
 
 
-def hold_and_frames(release, first_frame, vdd=1.2, stop=80e-6, step=0.1e-6):
-    """A hold that follows a 10 us supply ramp and falls at release; frame resets from first_frame."""
+def hold_and_frames(release, first_frame, vdd=1.2, stop=130e-6, step=0.1e-6, held_from=None):
+    """A hold that follows a 10 us supply ramp and falls at release; 5 us frames from first_frame,
+    each holding the membrane for its first microsecond, and the membrane held from held_from on
+    while the search waits."""
     time = [k * step for k in range(int(round(stop / step)) + 1)]
     hold = [vdd * min(1.0, moment / 10e-6) if moment < release else 0.0 for moment in time]
-    frames = [vdd if moment >= first_frame and (moment - first_frame) % 5e-6 < 1e-6 else 0.0 for moment in time]
+    frames = []
+    for moment in time:
+        waiting = held_from is not None and held_from <= moment < first_frame
+        framing = moment >= first_frame and (moment - first_frame) % 5e-6 < 1e-6
+        frames.append(vdd if waiting or framing else 0.0)
     return time, frames, hold
 
 
 class SearchMargin(unittest.TestCase):
     def test_known_margin(self):
-        time, frames, hold = hold_and_frames(release=32.05e-6, first_frame=49.55e-6)
-        self.assertAlmostEqual(measure.search_margin(time, frames, hold, 1.2) * 1e6, 17.5, delta=0.1)
+        time, frames, hold = hold_and_frames(release=32.05e-6, first_frame=101.55e-6)
+        self.assertAlmostEqual(measure.search_margin(time, frames, hold, 1.2) * 1e6, 70.5, delta=0.1)
 
-    def test_frame_during_hold_fails(self):
-        time, frames, hold = hold_and_frames(release=49.55e-6, first_frame=32.05e-6)
+    def test_held_while_waiting(self):
+        time, frames, hold = hold_and_frames(release=32.05e-6, first_frame=101.55e-6, held_from=2.55e-6)
+        self.assertAlmostEqual(measure.search_margin(time, frames, hold, 1.2) * 1e6, 70.5, delta=0.1)
+
+    def test_trial_during_hold_fails(self):
+        time, frames, hold = hold_and_frames(release=60.05e-6, first_frame=40.05e-6)
         with self.assertRaises(MeasureError):
             measure.search_margin(time, frames, hold, 1.2)
 
     def test_hold_never_released_fails(self):
-        time, frames, hold = hold_and_frames(release=1.0, first_frame=32.05e-6)
+        time, frames, hold = hold_and_frames(release=1.0, first_frame=101.55e-6)
         with self.assertRaises(MeasureError):
             measure.search_margin(time, frames, hold, 1.2)
 

@@ -45,8 +45,10 @@ class Pulse(unittest.TestCase):
     def run_case(self, edges, hold_until=0.0):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "pulse.txt"
-            rows = spike_rows([(rise + 40e-6, fall + 40e-6) for rise, fall in edges], 43e-6, hold_until=hold_until)
-            write(path, self.names, [row for row in rows if row[0] >= 39e-6 or row[0] == 0])
+            release = pulse_post.RELEASE_S
+            rows = spike_rows([(rise + release, fall + release) for rise, fall in edges], release + 3e-6,
+                              hold_until=hold_until)
+            write(path, self.names, [row for row in rows if row[0] >= release - 1e-6 or row[0] == 0])
             return pulse_post.figures(path, 1.2)
 
     def test_width_and_one_spike(self):
@@ -62,7 +64,7 @@ class Pulse(unittest.TestCase):
 
     def test_held_at_release_fails(self):
         with self.assertRaises(MeasureError):
-            self.run_case([(1e-6, 1.05e-6)], hold_until=41e-6)
+            self.run_case([(1e-6, 1.05e-6)], hold_until=pulse_post.RELEASE_S + 1e-6)
 
 
 class Supply(unittest.TestCase):
@@ -77,20 +79,35 @@ class Supply(unittest.TestCase):
             self.assertEqual(supply_post.counts(path, 1.2), (1, 2))
 
 
+def sweep_rows(charge_of_code, current=50e-9, vdd=1.2):
+    """Rows of sweep.txt: a frame a code, the spike where the charge of that code is reached."""
+    rows = [(0, current, 0, 0, 0, 0, 0, vdd)]
+    for code in range(16):
+        release = sweep_post.RELEASE_S + code * sweep_post.FRAME_S
+        bits = [vdd * ((code >> bit) & 1) for bit in (3, 2, 1, 0)]
+        fire = release + charge_of_code(code) * 1e-15 / current
+        rows += [(release - 0.5e-6, current, 0, *bits, 0), (fire - 1e-9, current, 0, *bits, 0),
+                 (fire + 1e-9, current, vdd, *bits, 0), (fire + 50e-9, current, vdd, *bits, 0),
+                 (fire + 52e-9, current, 0, *bits, 0)]
+    rows.append((sweep_post.RELEASE_S + 16 * sweep_post.FRAME_S, current, 0, *[vdd] * 4, 0))
+    return rows
+
+
 class Sweep(unittest.TestCase):
-    def test_law_from_sixteen_records(self):
+    names = ["time", "i(vm1)", "v(spike)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)", "v(xneuron.xcore.hold)"]
+
+    def test_law_from_sixteen_frames(self):
         with tempfile.TemporaryDirectory() as folder:
-            for code in range(16):
-                fire = 40e-6 + (130 - 4 * code) * 1e-15 / 50e-9
-                bits = [1.2 * ((code >> bit) & 1) for bit in (3, 2, 1, 0)]
-                rows = [(0, 50e-9, 0, *bits, 0), (fire - 1e-9, 50e-9, 0, *bits, 0),
-                        (fire + 1e-9, 50e-9, 1.2, *bits, 0), (fire + 1e-6, 50e-9, 1.2, *bits, 0)]
-                write(Path(folder) / f"sweep_{code}.txt",
-                      ["time", "i(vm1)", "v(spike)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)",
-                       "v(xneuron.xcore.hold)"], rows)
+            write(Path(folder) / "sweep.txt", self.names, sweep_rows(lambda code: 130 - 4 * code))
             law = sweep_post.charges(folder, 1.2)
             self.assertAlmostEqual(law[0], 130.0, delta=0.1)
             self.assertAlmostEqual(law[15], 70.0, delta=0.1)
+
+    def test_code_that_never_fires_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(Path(folder) / "sweep.txt", self.names, sweep_rows(lambda code: 210 if code == 3 else 100))
+            with self.assertRaises(MeasureError):
+                sweep_post.charges(folder, 1.2)
 
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -98,16 +115,48 @@ class Sweep(unittest.TestCase):
                 sweep_post.charges(folder, 1.2)
 
 
+def detector_rows(drawn_of_code, crosses=lambda code: True, vdd=1.2, step=0.5e-6):
+    """Rows of detector.txt: in each frame the code, det2 high from 8 to 12 us (the fast search)
+    and again from 60 us (the slow ramp reaching the switching point), and a steady drawn current
+    with a 2 us bump of drawn_of_code(code) just before that."""
+    names = ["time", "i(vdet)", "v(mem)", "v(xcore.det2)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
+    rows = []
+    stop = detector_post.FIRST_FRAME_S + 16 * detector_post.FRAME_S
+    for k in range(int(round(stop / step)) + 1):
+        moment = k * step
+        code = min(15, max(0, int((moment - detector_post.FIRST_FRAME_S) // detector_post.FRAME_S)))
+        into = moment - detector_post.FIRST_FRAME_S - code * detector_post.FRAME_S
+        bits = [vdd * ((code >> bit) & 1) for bit in (3, 2, 1, 0)]
+        det2 = vdd if 8e-6 <= into < 12e-6 or (crosses(code) and into >= 60e-6) else 0.0
+        drawn = drawn_of_code(code) if 58e-6 <= into < 60e-6 else 8e-9
+        rows.append((moment, -drawn, 0.4, det2, *bits))
+    return names, rows
+
+
 class Detector(unittest.TestCase):
-    def test_supply_sign_and_worst_code(self):
+    def worst(self, drawn_of_code, crosses=lambda code: True):
         with tempfile.TemporaryDirectory() as folder:
-            for code in range(16):
-                drawn = (10 + code) * 1e-9 if code != 5 else 28e-9
-                rows = [(k * 1e-6, -drawn) for k in range(76)]
-                write(Path(folder) / f"detector_{code}.txt", ["time", "i(vdet)"], rows)
-            currents = detector_post.worst(folder)
-            self.assertAlmostEqual(max(currents) * 1e9, 28.0, delta=0.01)
-            self.assertEqual(currents.index(max(currents)), 5)
+            names, rows = detector_rows(drawn_of_code, crosses)
+            write(Path(folder) / "detector.txt", names, rows)
+            return detector_post.worst(folder, 1.2)
+
+    def test_supply_sign_and_worst_code(self):
+        currents = self.worst(lambda code: 28e-9 if code == 5 else (10 + code) * 1e-9)
+        self.assertAlmostEqual(max(currents) * 1e9, 28.0, delta=0.05)
+        self.assertEqual(currents.index(max(currents)), 5)
+
+    def test_worst_code_in_the_other_order(self):
+        currents = self.worst(lambda code: 28e-9 if code == 12 else (25 - code) * 1e-9)
+        self.assertEqual(currents.index(max(currents)), 12)
+
+    def test_code_that_never_switches_fails(self):
+        with self.assertRaises(MeasureError):
+            self.worst(lambda code: 10e-9, crosses=lambda code: code != 7)
+
+    def test_missing_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                detector_post.worst(folder, 1.2)
 
 
 if __name__ == "__main__":

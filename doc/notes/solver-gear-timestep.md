@@ -1,19 +1,28 @@
-# Simulator: gear integration stopped after a firing
+# Simulator: stops and a silent latch flip at the regenerative snaps
 
 ## Failure
-The trim search stopped with "Timestep too small" about 1 us after a firing, at 42.1 us in the
-nominal run and in most mismatch samples at tt (trim bench, method=gear, schematic). At that
-moment the delay's sense node was rising through the NAND that reads it, a slow regenerative
-transition on a node of under 1 fF.
+Runs of the whole neuron stopped with "Timestep too small" at random-looking moments: in the
+trim search at 42.1 us (gear), 69.2 us and 88.4 us (trap), in the sweep at 88.5 us (backward
+Euler), in the power-up at the release of the hold (gear, ss_cold and ff_hot). Which runs stopped
+changed with any small change of the options: abstol, vntol, rshunt, a maximum step, the order
+of the method. Worse, one pulse run at tt under gear (order 2, 5 ns maximum step) finished without
+an error but with a wrong result: the delay's hold latch flipped in one step while q had risen
+only 80 mV, mem was reset and no spike came out. The same deck fired normally under backward
+Euler or with a 1 ns maximum step.
 
 ## Cause
-Not a fault of the circuit: the same deck ran through with other step histories (a finer
-maximum step, a later start of the output), and each waveform up to the stop was smooth. Gear's
-variable order stalled on the snap. Tighter trtol, maxord=2, no rshunt and a 5 ns maximum step
-all still stopped (at 42.1 us, 52.3 us or 57.8 us).
+Every stop lay on a regenerative transition: the delay's sense node snapping through the NAND
+that reads it, the power-on hold's lock, the latch setting. Those loops close through nodes of
+0.3-0.5 fF (the estimated wire loads of the first cut, plus the junctions of 0.15-0.3 um
+devices), so at the snap they slew at tens of V/ns while the kit's PSP devices add their own
+internal nodes. The step control either collapsed to 1e-20 s or, with order 2 and a long step,
+accepted a solution on the wrong side of the bistable.
 
 ## Fix
-The project's options use method=trap, with reltol 1e-4, abstol 1e-15, vntol 1e-6 and a
-1 TOhm rshunt on every node (at most 1.2 pA a node) (rshunt keeps the operating point of the nA bias solvable). The
-same deck ran the whole search and both measurements at every supply and temperature point at
-tt. A run that stops still voids its figure.
+Every node carries at least 1 fF (`cshunt=1e-15` in the project's options), which a drawn node
+has anyway in wire, vias and junctions; the explicit loads of the main nets stay in the cells.
+Integration is backward Euler (`method=gear maxord=1`), which cannot overshoot across a bistable,
+with reltol 1e-4, abstol 1e-15, vntol 1e-6 and a 1 TOhm rshunt on every node (at most 1.2 pA a
+node), which keeps the nA bias solvable from a ramped supply. The decks that failed above ran
+through with these options (runs in the work folder of the solver study; the sign-off run is the
+record). A run that still stops voids its figure.

@@ -1,12 +1,14 @@
 # Idle mirror charged the membrane upwards
 
-With the pin devices' gates on vss, the idle neuron drew 0.16 nA (tt) to 1.2 nA (ff_hot)
-more through the mirror diode than the standing sink set, and the cancel sink could not
-remove it. The cause is gate tunnelling in the four pin devices, which hold about 1 V
-across a thin oxide. That current leaves the diode node, so the output copies it onto mem.
+In the first mirror the PMOS pin devices had their gates on vss. The idle neuron then
+drew 0.16 nA (tt) to 1.2 nA (ff_hot) more through the mirror diode than the standing sink
+set, and the cancel sink could not remove it. The cause was gate tunnelling in the four
+pin devices, which held about 1 V across a thin oxide. That current left the diode node,
+so the output copied it onto mem.
 
-Fix: the pin devices are gated from vbpc, which the bias places 0.6-0.9 V below vdd, so
-they still pass 200 nA with the pins at 0.62 V or more (ss_cold), with a field of about
-0.4 V. The pin devices are also kept small (4 um x 0.35 um). The remaining idle error at
-mem = 0.3 V is -0.04 to +0.03 nA at tt, ss and ss_cold, but +0.11 nA at ff and +0.18 nA at
-ff_hot.
+The present mirror has no PMOS pin devices. Each pin is held by an NMOS pass device whose
+gate sits 0.1-0.3 V above the pin, and the two amplifier devices with their gates on the
+pin see at most about 0.4 V across the oxide. The mirror's own idle error (what it adds
+to the leakage of the idle synapses) is 0.016-0.033 nA at tt, ss, ss_cold and ff and
+0.061 nA at ff_hot for mem 0.1-0.5 V (benches/mirror.sp, schematic). The ff_hot figure
+is set by junction leakage, not by the gates (see the ff_hot idle note).
