@@ -1,14 +1,14 @@
 CONFIG := signoff/neuron.toml
 PYTHON ?= python3
 
-.PHONY: all trimmed test unit signoff bench crossings clean
+.PHONY: all trimmed test unit signoff bench plots clean
 
 all: trimmed
 
 # The neuron trimmed and firing at typical: the trim search, then the charge to fire.
 trimmed:
-	signoff sim $(CONFIG) trim --corner tt
-	signoff sim $(CONFIG) main --corner tt
+	signoff sim $(CONFIG) trim --corner tt --samples 0 --at vdd=1.2 --at temp=27
+	signoff sim $(CONFIG) main --corner tt --samples 0
 
 # Everything CI runs: the measurement code's tests, then the whole sign-off.
 test: unit signoff
@@ -23,7 +23,11 @@ signoff:
 BENCH ?= pulse
 CORNER ?= tt
 bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# The datasheet's plots from the last sign-off run (needs matplotlib: pip install matplotlib)
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

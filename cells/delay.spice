@@ -25,11 +25,13 @@ xndiode  vloc  vloc vss   vss sg13_lv_nmos w=1u l=4u
 xdecap   vss   vloc vss   vss sg13_lv_nmos w=10u l=10u
 
 * TIMING CAPACITOR
-* cd is held at vdd while idle and discharged by eight copies of the local
+* cd is held at vdd while idle and discharged by ten copies of the local
 * diode while firing, so the width is C_d (vdd - V_trip) / I_d. The MIM
-* corners (+-10 %) ride with the supply corners and cancel in C_d vdd.
+* corners (+-10 %) ride with the supply corners and cancel in C_d vdd. C_d is
+* the MIM, the drains and the wire, with every node taken at 1 fF or more:
+* eight copies gave 69 ns at tt once that was counted.
 xpre     cd    fire vdd   vdd sg13_lv_pmos w=0.3u l=0.13u
-xsink    cd    vloc sink  vss sg13_lv_nmos w=8u l=4u ng=8
+xsink    cd    vloc sink  vss sg13_lv_nmos w=10u l=4u ng=10
 xswitch  sink  fire vss   vss sg13_lv_nmos w=1u l=0.13u
 xcd      cd    vss  cap_cmim w=1.2u l=1.2u
 

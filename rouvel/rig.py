@@ -33,7 +33,8 @@ vm1 in1 line1 0
 vm2 in2 line2 0
 vm3 in3 line3 0
 vm4 in4 line4 0
-xsyn1 line1 gate1 vbench 0 synapse iset={iin1}
+* in1 carries the calibration current during the search: a large-area sink (calsink)
+xsyn1 line1 gate1 vbench 0 calsink iset={iin1}
 xsyn2 line2 gate2 vbench 0 synapse iset={I_TEST}
 xsyn3 line3 gate3 vbench 0 synapse iset={I_TEST}
 xsyn4 line4 gate4 vbench 0 synapse iset={I_TEST}

@@ -29,3 +29,22 @@ cdec_refc refc vss 200f
 cdec_ref ref vss 200f
 cline line vss 50f
 .ends refsink
+
+* Calibration source: a tester's precision current behind the same switch stack and cascode as a
+* synapse. The search calibrates against I_cal x 2 us, so I_cal must be known: a kit mirror pair
+* carried its own error into the code (a 1u x 4u pair gave 41.3 nA for 48.75 nA in one sample at
+* tt, and a 40u x 40u pair ran 5 % high at every sample). The sink below the cascode is exact
+* while its node stays above 50 mV and gives way smoothly below, when the switches are off.
+.subckt calsink line ctrl vsup vss params: iset=50n
+iref vsup refc {iset}
+xrefc refc refc ref vss sg13_lv_nmos w=1u l=1u
+xref ref ref vss vss sg13_lv_nmos w=1u l=4u
+xcasc mid refc low vss sg13_lv_nmos w=1u l=1u
+bsink low vss i = {iset} * min(1, max(0, v(low, vss) / 0.05))
+xgate1 line ctrl s1 vss sg13_lv_nmos w=0.6u l=0.13u
+xgate2 s1 ctrl s2 vss sg13_lv_nmos w=0.6u l=0.13u
+xgate3 s2 ctrl mid vss sg13_lv_nmos w=0.6u l=0.13u
+cline line vss 50f
+cdec_refc refc vss 200f
+cdec_ref ref vss 200f
+.ends calsink
