@@ -89,7 +89,12 @@ and the specification later raised four more cases (S1 to S4), also found withou
        the membrane receives some 80 fC of a 120 fC burst. Every charge bench started its
        input before the release of reset and could not see it.
      - serious
-     - S1_FIX
+     - The mirror holds each pin with its own push-pull loop on an NMOS pass device, so a
+       pin moves some 50-60 mV between idle and 50 nA; 0.1 nA of standing current per pin
+       keeps the pass devices on and is cancelled at mem; the standing sinks sit on their own
+       bias line. The mirror bench gives -0.5 to -0.6 % at the end of a burst after idle (tt,
+       ss_cold, schematic). With the first mirror the after-idle burst at tt needed 120.7 fC
+       against 107.3 fC for the settled one.
      - burst bench (four_inputs_after_idle, every corner): the main bench's pulses start
        1 ms after the release; supply bench (spikes_per_burst = 1 at tt)
    * - S2
@@ -118,6 +123,16 @@ and the specification later raised four more cases (S1 to S4), also found withou
      - The powerup bench runs to 150 us, past the slowest release (about 56 us after the
        ramp at ss_cold); out_peak_v covers the whole run, and the membrane is checked again
        from 100 to 150 us. The case held: at ss_cold the hold let go while the input pins
-       were still charging through the mirror, and the neuron fired (S4_FINDING).
+       were still charging through the mirror, and the neuron fired (first mirror; see the
+       power-up note in ``doc/notes``). The rebuilt mirror charges its pins before the release.
      - powerup bench at every corner (powerup_no_pulse, powerup_membrane,
        powerup_membrane_late)
+   * - M1
+     - The rebuilt mirror adds a feedback loop on each pin, which the plan did not have (it
+       listed no feedback amplifier and so no stability row). This change of the architecture
+       has not had the outside review that R1-R8 had; its loops are covered by a stability row.
+     - open
+     - Each pin's push-pull drive sees the pass device's gate and its own MIMs; a 50 nA step
+       on a pin shows no overshoot at tt and ss_cold in the mirror bench (schematic).
+     - mirror bench at every corner (mirror_pin_overshoot, mirror_burst_error,
+       mirror_gain_error, mirror_idle_error, mirror_pin_headroom)

@@ -66,17 +66,36 @@ that failed stands on the pending list, `signoff/pending`, which CI prints.
 
 ## Benches
 
+Each bench was timed once at tt with `signoff sim signoff/neuron.toml BENCH --corner tt --samples 0`
+while other runs shared the machine's 8 cores (wall time, schematic). The decks run through
+`benches/deck.py`, which adds signoff's header and cells and retries a solver stop (below).
+
 | bench | kind | what it measures | time at tt |
 |---|---|---|---|
-TIMES
+| trim | command (`benches/trim.py`) | the search at 27 C and 1.2 V from the supply ramp, then the charge to fire under 50 nA on the code found at the point's supply and temperature; before trim at code 1000 | 3 min 41 s (3 runs) |
+| main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses round-robin over in1..in4, flowing before the release | 6 min 18 s |
+| burst | command (`benches/main.py --after-idle`) | as main, the first pulse 1 ms after the release | 5 min 39 s |
+| sweep | deck (`benches/sweep.sp`) | charge to fire for all 16 codes, one 5 us frame a code | 2 min 30 s |
+| detector | deck (`benches/detector.sp`) | vdd_det current, every code: mem found, then 1 V/ms from 60 mV below, resting at the switching point | 4 min 9 s |
+| leak | deck (`benches/leak.sp`) | leak current for mem 0.1-0.5 V (DC) | 1 s |
+| mirror | deck (`benches/mirror.sp`) | burst after idle, gain over mem, idle error, pin headroom, pin loop step | 11 s |
+| pulse | deck (`benches/pulse.sp`) | output pulse width into 100 fF, spikes per crossing | 49 s |
+| powerup | deck (`benches/powerup.sp`) | 10 us ramp from nothing, run to 150 us: output peak, mem at 15 us and after the hold's release | 31 s |
+| supply | deck (`benches/supply.sp`) | average supply current over a millisecond with one 12-pulse burst, spikes idle and per burst | 50 s |
 
-Every bench starts the circuit from a 10 us supply ramp with nothing charged (`uic`): ngspice
-finds no reliable DC operating point for the nA bias. Reset is released 80 us after the start,
-past the slowest release of the power-on hold. The simulator runs backward Euler with reltol
-1e-4, abstol 1e-15, vntol 1e-6 and a 1 TOhm shunt on each node; the reasons are in
-`doc/notes/solver-gear-timestep.md`. Synaptic inputs are kit NMOS cascode sinks switched by
-three short NMOS beside a 50 fF line (`benches/lib/synapse.sp`); the reference is a kit NMOS
-cascode sink of 10 nA.
+Every transient bench starts the circuit from a 10 us supply ramp with nothing charged (`uic`):
+ngspice finds no reliable DC operating point for the nA bias. Reset is released 80 us after the
+start, past the slowest release of the power-on hold. The simulator runs backward Euler with
+reltol 1e-4, abstol 1e-15, vntol 1e-6, a 1 TOhm shunt and at least 1 fF on every node; a run that
+still stops on "timestep too small" is made again with a tighter reltol, and any other error
+voids its figure (`doc/notes/solver-gear-timestep.md`). Synaptic inputs are kit NMOS cascode sinks
+switched by three short NMOS beside a 50 fF line (`benches/lib/synapse.sp`); the reference is a
+kit NMOS cascode sink of 10 nA; the trim search's calibration current on in1 is an exact current
+behind the same switches and cascode, as a tester would give it.
+
+The whole sign-off (`make test`) takes about an hour on 8 cores, longer than the 30 minutes that
+CI aims at: the locked rows ask for some 240 transient runs, the slowest being the 57 trim runs
+and the 35 detector runs.
 
 ## Documents
 

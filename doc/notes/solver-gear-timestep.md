@@ -19,10 +19,18 @@ internal nodes. The step control either collapsed to 1e-20 s or, with order 2 an
 accepted a solution on the wrong side of the bistable.
 
 ## Fix
-Every node carries at least 1 fF (`cshunt=1e-15` in the project's options), which a drawn node
-has anyway in wire, vias and junctions; the explicit loads of the main nets stay in the cells.
-Integration is backward Euler (`method=gear maxord=1`), which cannot overshoot across a bistable,
-with reltol 1e-4, abstol 1e-15, vntol 1e-6 and a 1 TOhm rshunt on every node (at most 1.2 pA a
-node), which keeps the nA bias solvable from a ramped supply. The decks that failed above ran
-through with these options (runs in the work folder of the solver study; the sign-off run is the
-record). A run that still stops voids its figure.
+Every node carries at least 1 fF (`cshunt=1e-15` in the project's options, besides the explicit
+wire loads, which every internal node of the delay, the hold, the latch and the core's logic now
+has at 1 fF or more), as a drawn node has in wire, vias and junctions. Integration is backward
+Euler (`method=gear maxord=1`), which cannot overshoot across a bistable, with reltol 1e-4, abstol
+1e-15, vntol 1e-6 and a 1 TOhm rshunt on every node (at most 1.2 pA a node), which keeps the nA
+bias solvable from a ramped supply. With these the decks above ran through, but a stop still came
+now and then: one trim search in eight mismatch samples at tt stopped at 119.4 us. So every bench
+runs through `rouvel/spice.py`, which makes a run that stops on "timestep too small" again with
+reltol 5e-5 and then 2e-5 (a different step history, and only more accuracy) and keeps every
+attempt's deck and log; any other error, or a stop in the last attempt, voids the figure.
+
+Two traps met on the way: under backward Euler, ngspice 45 aborts ("free(): invalid pointer") on
+`reset` in a deck with XSPICE devices, so the trim and main benches run the search and the
+measurement as separate runs of the same netlist (the same seed gives the same mismatch sample);
+and gear of order 2 with a 5 ns step gave the silent latch flip above.
