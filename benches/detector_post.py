@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rouvel import measure  # noqa: E402
 
 FIRST_FRAME_S = 80e-6
-FRAME_S = 100e-6
-FIND_S = 15e-6
+FRAME_S = 130e-6
+FIND_S = 30e-6
 SETTLE_S = 3e-6
 WINDOW_S = 1e-6
 
@@ -33,7 +33,7 @@ def worst(folder, vdd):
                                        for bit in (3, 2, 1, 0)], vdd)
         if applied != code:
             raise measure.MeasureError(f"{path}: code {applied:04b} applied in frame {code}")
-        # the fast search crosses first; the slow ramp from 60 mV below must cross again in the frame
+        # the fast search crosses first; the slow ramp from 80 mV below must cross again in the frame
         found = measure.crossing(time, table["v(xcore.det2)"], vdd / 2, "rise", after=start + SETTLE_S)
         if found > start + FIND_S:
             raise measure.MeasureError(f"{path}: code {code:04b} was not found within {FIND_S * 1e6:g} us")

@@ -76,7 +76,7 @@ while other runs shared the machine's 8 cores (wall time, schematic). The decks 
 | main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses round-robin over in1..in4, flowing before the release | 6 min 18 s |
 | burst | command (`benches/main.py --after-idle`) | as main, the first pulse 1 ms after the release | 5 min 39 s |
 | sweep | deck (`benches/sweep.sp`) | charge to fire for all 16 codes, one 5 us frame a code | 2 min 30 s |
-| detector | deck (`benches/detector.sp`) | vdd_det current, every code: mem found, then 1 V/ms from 60 mV below, resting at the switching point | 4 min 9 s |
+| detector | deck (`benches/detector.sp`) | vdd_det current, every code: switching point found at 20 V/ms, then 1 V/ms from 80 mV below it, resting there | 4 min 9 s (at 100 us frames) |
 | leak | deck (`benches/leak.sp`) | leak current for mem 0.1-0.5 V (DC) | 1 s |
 | mirror | deck (`benches/mirror.sp`) | burst after idle, gain over mem, idle error, pin headroom, pin loop step | 11 s |
 | pulse | deck (`benches/pulse.sp`) | output pulse width into 100 fF, spikes per crossing | 49 s |
