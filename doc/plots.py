@@ -34,7 +34,7 @@ def trim_law(run, out):
     axes.set_xticks(range(0, 16, 3))
     axes.legend(fontsize=7)
     axes.set_title("Trim law, schematic, 50 nA on in1", fontsize=9)
-    figure.text(0.01, 0.01, f"doc/plots.py from {run}", fontsize=5, color="0.5")
+    figure.text(0.01, 0.01, "drawn by doc/plots.py from the sign-off run's records", fontsize=5, color="0.5")
     figure.tight_layout()
     figure.savefig(out)
 
@@ -48,7 +48,7 @@ def pulse(run, out):
     axes.set_xlabel("time from the rising edge (ns)")
     axes.set_ylabel("spike (V)")
     axes.set_title("Output pulse into 100 fF, tt, schematic", fontsize=9)
-    figure.text(0.01, 0.01, f"doc/plots.py from {run}", fontsize=5, color="0.5")
+    figure.text(0.01, 0.01, "drawn by doc/plots.py from the sign-off run's records", fontsize=5, color="0.5")
     figure.tight_layout()
     figure.savefig(out)
 

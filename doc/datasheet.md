@@ -29,7 +29,61 @@ Subcircuit: `neuron vdd vss iref in1 in2 in3 in4 trim3 trim2 trim1 trim0 rst spi
 
 ## Figures
 
-DATASHEET_TABLE
+Every row of the specification and of the project's own configuration, from the sign-off run of
+commit 69ea853 (schematic; see the README for how it was run). "Where" names the corner, supply,
+temperature or mismatch sample of the worst value.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Charge to fire after the trim search, 27 C and 1.2 V, every process corner | at least 95, at most 105 | 114.72 | fC | ss temp=27 vdd=1.2 | 98.536 | 114.72 | missed on the schematic |
+| Charge to fire after the trim search, 27 C and 1.2 V, fixed-seed mismatch at typical | at least 95, at most 105 |  | fC |  |  |  | not measured |
+| Charge to fire before trim, at the code where the search starts (reported, binds nothing) | no limit | 109.45 | fC | tt temp=27 vdd=1.2 | 82.57 | 140.22 | measured on the schematic (stretch) |
+| Charge to fire with the code found at 27 C and 1.2 V, over 1.08 to 1.32 V and 0 to 70 C | at least 80, at most 120 |  | fC |  |  |  | not measured |
+| Stretch: charge to fire within 10% over supply and temperature on the code found at 27 C and 1.2 V | at least 90, at most 110 |  | fC |  |  |  | not measured (stretch) |
+| Largest change of charge to fire between adjacent codes, in % of 100 fC (reported) | no limit |  | % |  |  |  | not measured (stretch) |
+| Largest change of charge to fire between adjacent codes, fixed-seed mismatch at typical (reported) | no limit |  | % |  |  |  | not measured (stretch) |
+| Lowest charge to fire over the 16 codes (reported) | no limit |  | fC |  |  |  | not measured (stretch) |
+| Highest charge to fire over the 16 codes (reported) | no limit |  | fC |  |  |  | not measured (stretch) |
+| Whole circuit, trim logic acting: charge to fire from 50 nA, 200 ns pulses over the four inputs, at typical | at least 90, at most 110 | 103.79 | fC | tt | 103.79 | 103.79 | met on the schematic |
+| Whole circuit, trim logic acting: charge to fire from 50 nA, 200 ns pulses over the four inputs | at least 80, at most 120 | 123.11 | fC | ss_cold | 103.79 | 123.11 | missed on the schematic |
+| Largest current drawn by the detector and the latch set input, membrane ramp 1 V/ms then rest at threshold, worst trim code | at most 30 |  | nA |  |  |  | not measured |
+| The same, in fixed-seed mismatch at typical | at most 30 |  | nA |  |  |  | not measured |
+| Smallest leak current over membrane voltages 0.1 to 0.5 V (schematic) | at least 0.7 | 0.93621 | nA | ss_cold | 0.93621 | 1.2485 | met on the schematic |
+| Largest leak current over membrane voltages 0.1 to 0.5 V (schematic) | at most 1.3 | 1.3268 | nA | ff_hot | 0.96839 | 1.3268 | missed on the schematic |
+| Smallest leak current, fixed-seed mismatch at typical (schematic) | at least 0.7 | 0.75498 | nA | tt sample 6 | 0.75498 | 1.2259 | met on the schematic |
+| Largest leak current, fixed-seed mismatch at typical (schematic) | at most 1.3 | 1.2806 | nA | tt sample 28 | 0.78746 | 1.2806 | met on the schematic |
+| Output pulse width at half supply into 100 fF | at least 35, at most 75 | 67.19 | ns | ff | 54.53 | 67.19 | met on the schematic |
+| Output pulse width into 100 fF, fixed-seed mismatch at typical | at least 35, at most 75 |  | ns |  |  |  | not measured |
+| Highest output voltage during the 10 us supply ramp and the 5 us after it (no output pulse) | at most 0.12 | 0.02579 | V | ss_cold | 0.015627 | 0.02579 | met on the schematic |
+| Membrane voltage 5 us after the supply ramp ends | at most 0.05 | 1.6384e-05 | V | ss | 2.3899e-06 | 1.6384e-05 | met on the schematic |
+| Supply current averaged over 1 kHz firing, VDD pin plus reference | at most 150 | 91.78 | nA | tt | 91.78 | 91.78 | met on the schematic |
+| Stretch: supply current averaged over 1 kHz firing | at most 80 | 91.78 | nA | tt | 91.78 | 91.78 | missed on the schematic (stretch) |
+| Worst firing-rate error of the model against the transistors at mean inputs of 5, 10, 15, 20 and 25 nA; parameters from block runs at the same corner | at most 5 |  | % |  |  |  | not measured |
+| Failures of the trim search's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Frames the trim search takes to reach its code on its bench | at most 4 |  |  |  |  |  | not measured |
+| Unknown outputs after reset in the Icarus reset test | at most 0 |  |  |  |  |  | not measured |
+| DRC, antenna and routing violations after the kit's stock flow | at most 0 |  |  |  |  |  | not measured |
+| Setup slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Whole circuit, trim logic acting: charge to fire from 50 nA, 200 ns pulses over the four inputs, first pulse after 1 ms of idle with reset released | at least 80, at most 120 | 125.09 | fC | ss_cold | 100.99 | 125.09 | missed on the schematic |
+| Output pulses for one crossing of the switching point | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Output pulses in an idle millisecond after the release of reset | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Output pulses for a burst of 12 pulses of 50 nA, 200 ns (120 fC) after an idle millisecond | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Time from the release of the power-on hold to the trim search's first trial, start asserted 2 us into the supply ramp | at least 0 | 43.946 | us | ss | 43.946 | 65.223 | met on the schematic |
+| Highest membrane voltage from 100 to 150 us after the start of the supply ramp, after the hold has let go, idle inputs | at most 0.1 | 0.020075 | V | ff_hot | 0.0010274 | 0.020075 | met on the schematic |
+| Charge into mem at the end of a 12-pulse burst after idle, against the charge sent, in % of the sent charge | at least -2, at most 2 | -1.1539 | % | ff_hot | -1.1539 | -0.49108 | met on the schematic |
+| Largest gain error of the mirror for mem from 0 to 0.6 V | at least -2, at most 2 | -0.46999 | % | ff | -0.46999 | 0.46604 | met on the schematic |
+| Current the idle mirror delivers to mem, its standing current cancelled | at most 0.1 | 0.061473 | nA | ff_hot | 0.01637 | 0.061473 | met on the schematic |
+| Pin voltage with 200 nA in all (headroom for the synapse sinks) | at least 0.3 | 0.3674 | V | ss_cold | 0.3674 | 0.85143 | met on the schematic |
+| Overshoot of a pin's level after a 50 nA step (stability of each pin's loop) | at most 10 | -0.00017661 | % | ff | -0.0089818 | -0.00017661 | met on the schematic |
+
+![Trim law at tt, ss and ff](trim_law.png)
+
+![Output pulse at tt](pulse.png)
+
+The two plots are drawn by `doc/plots.py` from the records of that run.
 
 ## Power-up
 

@@ -11,7 +11,10 @@ stage 1 carries Ib1 (14 nA) and stage 2 Ib2 (8 nA), and we take the remaining 15
 set-side NOR of the latch with det2 at mid-level. That split was not measured. The total is
 above the architecture's 14 + 8 + 4 nA.
 
-Fix: not done. The bench must apply each code's switching point (a plain vector in place of
-the `$&` substitution), and then every code will show the figure that code 0011 shows now.
-Ib2 of 8 nA leaves no room for a latch set input that conducts at a mid-level det2. The
-plan's Ib2 is about 4 nA.
+Fix: the bench no longer uses a DC sweep and alterparam. In one transient it tries each code in
+its own frame: the drive rises fast until det2 crosses, backs off 80 mV below that level, rises
+at 1 V/ms and stops where det2 crosses again, so the membrane rests on each code's own switching
+point. With it the detector bench at tt gave 23.5 to 24.2 nA over the 16 codes, worst code 1000
+(run with 100 us frames and a 60 mV back-off, schematic); that back-off was too short at ss and
+ss_cold, where the search's overshoot is larger, and the frames are now 130 us. Ib2 stays at 8 nA;
+the split of the current between the stages and the latch was not measured.

@@ -8,8 +8,9 @@ law that was tried and dropped. All figures are from the schematic.
 ## Law of the first cut in the whole neuron
 
 We ran a copy of the sweep bench (whole neuron, 50 nA on in1, 16 codes) whose only change is
-the release of reset at 60 us instead of 40 us. In the committed bench the power-on hold is
-still asserted at 40 us at tt and at ss, so no code fires and the post stops. At tt, 27 C, vbn
+the release of reset at 60 us instead of 40 us. The sweep bench of that time released at 40 us,
+while the power-on hold was still asserted at tt and at ss, so no code fired and the post stopped
+(the benches now release at 80 us). At tt, 27 C, vbn
 takes some 30 us after the supply ramp to reach its level, and the 1 nA timer sink of the hold
 only starts then. The hold falls near 46 us.
 
