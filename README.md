@@ -92,7 +92,7 @@ marked missed or not measured stands on `signoff/pending` with its reason.
 | Output pulses in an idle millisecond after the release of reset | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Output pulses for a burst of 12 pulses of 50 nA, 200 ns (120 fC) after an idle millisecond | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Time from the release of the power-on hold to the trim search's first trial, start asserted 2 us into the supply ramp | at least 0 | 43.946 | us | ss | 43.946 | 65.223 | met on the schematic |
-| Highest membrane voltage from 100 to 150 us after the start of the supply ramp, after the hold has let go, idle inputs | at most 0.1 | 0.020075 | V | ff_hot | 0.0010274 | 0.020075 | met on the schematic |
+| Highest membrane voltage from 100 to 150 us after the start of the supply ramp, after the hold has let go, idle inputs | at most 0.05 (0.1 in that run) | 0.020075 | V | ff_hot | 0.0010274 | 0.020075 | met on the schematic |
 | Charge into mem at the end of a 12-pulse burst after idle, against the charge sent, in % of the sent charge | at least -2, at most 2 | -1.1539 | % | ff_hot | -1.1539 | -0.49108 | met on the schematic |
 | Largest gain error of the mirror for mem from 0 to 0.6 V | at least -2, at most 2 | -0.46999 | % | ff | -0.46999 | 0.46604 | met on the schematic |
 | Current the idle mirror delivers to mem, its standing current cancelled | at most 0.1 | 0.061473 | nA | ff_hot | 0.01637 | 0.061473 | met on the schematic |
