@@ -12,7 +12,7 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 vdet vdd_det 0 pwl(0 0 10u {vdd})
 vbench vbench 0 1.5
 xiref iref vbench 0 refsink iset=10n
-xbias vdd 0 iref vbpc vbn bias
+xbias vdd 0 iref vbpc vbn vbs bias
 
 * CORE
 xcore vdd vdd_det 0 mem iref vbn trim3 trim2 trim1 trim0 rst spike core

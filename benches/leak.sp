@@ -8,7 +8,7 @@ vbench vbench 0 1.5
 xiref iref vbench 0 refsink iset=10n
 
 * BLOCKS
-xbias vdd 0 iref vbpc vbn bias
+xbias vdd 0 iref vbpc vbn vbs bias
 xleak 0 mem vbn leak
 
 * estimated gate loads of the other bias consumers

@@ -42,7 +42,7 @@ def main():
 
     point = spice.Point()
     logic = spice.build_sar(point.folder)
-    spice.run(point.folder, rig.deck(point, logic, GATES, rig.search_control(), "trim search"), "search", header=point.header)
+    spice.run(point.folder, rig.deck(point, logic, GATES, rig.search_control(), "trim search"), "search")
     search = measure.read_table(point.folder / "search.txt", ["time", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)",
                                                              "v(sar_done)"])
     if search["v(sar_done)"][-1] < 0.8 * rig.SEARCH_VDD:
@@ -52,7 +52,7 @@ def main():
 
     control = rig.measure_control(point.temp, stop, "pulses", step="100n" if after_idle else "20n")
     spice.run(point.folder, rig.deck(point, logic, GATES, control, "input pulses on four inputs on the code found",
-                                     vsup=point.vdd, mode=1, t_first=first, **rig.code_values(code)), "pulses", header=point.header)
+                                     vsup=point.vdd, mode=1, t_first=first, **rig.code_values(code)), "pulses")
     spice.figure("q_fire_fc", charge(point.folder / "pulses.txt", point.vdd, start))
 
 

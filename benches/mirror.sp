@@ -9,8 +9,8 @@ xiref_a iref_a vbench 0 refsink iset=10n
 xiref_b iref_b vbench 0 refsink iset=10n
 
 * BURST: 260 fF membrane with the leak, twelve 50 nA x 200 ns pulses round-robin from 4 us
-xbias_a vdd 0 iref_a vbpc_a vbn_a bias
-xmirror_a vdd 0 in1 in2 in3 in4 iref_a vbpc_a vbn_a mem_a syn_mirror
+xbias_a vdd 0 iref_a vbpc_a vbn_a vbs_a bias
+xmirror_a vdd 0 in1 in2 in3 in4 vbpc_a vbn_a vbs_a mem_a syn_mirror
 xleak_a 0 mem_a vbn_a leak
 xcmem_a mem_a 0 cap_cmim w=13.2u l=13.2u
 xsyn1 line1 gate1 vbench 0 synapse iset=50n
@@ -33,8 +33,8 @@ rgate4 gate4_src gate4 1k
 * HELD MEMBRANE: 50 nA step on pin 1 from 1 us to 3 us, gain and idle sweeps
 * The block has its own supply source here, so that its current can be read.
 vsup_b vdd_b 0 {vdd}
-xbias_b vdd 0 iref_b vbpc_b vbn_b bias
-xmirror_b vdd_b 0 in1_b in2_b in3_b in4_b iref_b vbpc_b vbn_b mem_b syn_mirror
+xbias_b vdd 0 iref_b vbpc_b vbn_b vbs_b bias
+xmirror_b vdd_b 0 in1_b in2_b in3_b in4_b vbpc_b vbn_b vbs_b mem_b syn_mirror
 xsyn1_b line1_b gate1_b vbench 0 synapse iset=50n
 xsyn2_b line2_b gate_off vbench 0 synapse iset=50n
 xsyn3_b line3_b gate_off vbench 0 synapse iset=50n

@@ -22,7 +22,7 @@ def main():
     logic = spice.build_sar(point.folder)
     nominal = abs(point.vdd - rig.SEARCH_VDD) < 1e-6 and abs(point.temp - rig.SEARCH_TEMP) < 1e-6
 
-    spice.run(point.folder, rig.deck(point, logic, GATES, rig.search_control(), "trim search"), "search", header=point.header)
+    spice.run(point.folder, rig.deck(point, logic, GATES, rig.search_control(), "trim search"), "search")
     code = read_search(point.folder / "search.txt")
     print(f"code found {code:04b}", file=sys.stderr)
     spice.figure("code", code)
@@ -30,12 +30,12 @@ def main():
 
     spice.run(point.folder, rig.deck(point, logic, GATES, rig.measure_control(point.temp, STOP_S, "trimmed"),
                                      "charge to fire on the code found", vsup=point.vdd, mode=1, iin1=rig.I_TEST,
-                                     **rig.code_values(code)), "trimmed", header=point.header)
+                                     **rig.code_values(code)), "trimmed")
     spice.figure("q_fire_fc", charge(point.folder / "trimmed.txt", point.vdd, code))
     if nominal:
         spice.run(point.folder, rig.deck(point, logic, GATES, rig.measure_control(point.temp, STOP_S, "untrimmed"),
                                          "charge to fire before trim", mode=1, iin1=rig.I_TEST,
-                                         **rig.code_values(rig.START_CODE)), "untrimmed", header=point.header)
+                                         **rig.code_values(rig.START_CODE)), "untrimmed")
         spice.figure("q_fire_untrimmed_fc", charge(point.folder / "untrimmed.txt", rig.SEARCH_VDD, rig.START_CODE))
 
 

@@ -1,4 +1,4 @@
-.subckt bias vdd vss vbp vbpc vbn
+.subckt bias vdd vss vbp vbpc vbn vbs
 * Junction areas come from the kit's own z1/z2 computation (as=0).
 
 * MASTER
@@ -20,6 +20,14 @@ xpcsink vbpc vbn vss vss sg13_lv_nmos w=1.2u l=30u ng=4
 xpcupper vbpc_mid vbpc_mid vdd vdd sg13_lv_pmos w=0.5u l=20u
 xpclower vbpc vbpc vbpc_mid vdd sg13_lv_pmos w=0.5u l=20u
 
+* STANDING LINE
+* vbs feeds the summing mirror's 0.1 nA standing sinks and their cancel sink.
+* It is a copy of vbn on its own line, so that the sinks' gate area stays off
+* vbn, from which the power-on hold times its release. 4 nA settles it before
+* the hold lets go.
+xstandsource vbs vbp vdd vdd sg13_lv_pmos w=4u l=50u
+xstanddiode vbs vbs vss vss sg13_lv_nmos w=1.2u l=30u ng=4
+
 * DECOUPLING
 * Gate-drain kicks from the firing loop land on the two bias lines, whose only
 * conductance is some 0.3 uS at 10 nA. A MIM on each holds them: vbp to vdd, so
@@ -33,4 +41,5 @@ xwvbp vbp vss cparasitic c=8f
 xwvbn vbn vss cparasitic c=8f
 xwmid vbpc_mid vss cparasitic c=0.5f
 xwvbpc vbpc vss cparasitic c=3f
+xwvbs vbs vss cparasitic c=2f
 .ends bias

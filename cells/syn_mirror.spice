@@ -1,4 +1,4 @@
-.subckt syn_mirror vdd vss in1 in2 in3 in4 vbp vbpc vbn mem
+.subckt syn_mirror vdd vss in1 in2 in3 in4 vbpc vbn vbs mem
 * Junction areas come from the kit's own z1/z2 computation (as=0).
 
 * MIRROR
@@ -20,13 +20,6 @@ xcascode mem vbpc drain vdd sg13_lv_pmos w=2u l=0.5u
 * side can then move drive with far more than the tail current.
 * 0.1 nA standing current keeps the pass devices on while idle. It flows
 * through the mirror, so it is kept small against the pair's mismatch.
-
-* STANDING BIAS
-* The standing sinks hang on their own line (vbs), a copy of vbn, so that their
-* area stays off vbn: the power-on hold times its release from vbn. 4 nA lets vbs
-* settle before the hold releases, which the power-up and supply decks need.
-xstandsource vbs vbp vdd vdd sg13_lv_pmos w=4u l=50u
-xstanddiode vbs vbs vss vss sg13_lv_nmos w=1.2u l=30u ng=4
 
 * PIN 1
 xshift1 vdd vdd upper1 vss sg13_lv_nmos w=1u l=2u
@@ -120,7 +113,6 @@ xcancel5 cancel5 vbs vss vss sg13_lv_nmos w=0.6u l=30u ng=2
 * WIRE LOADS
 xwsum sum vss cparasitic c=2f
 xwdrain drain vss cparasitic c=1f
-xwvbs vbs vss cparasitic c=2f
 xwdrive1 drive1 vss cparasitic c=0.3f
 xwdrive2 drive2 vss cparasitic c=0.3f
 xwdrive3 drive3 vss cparasitic c=0.3f

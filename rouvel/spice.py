@@ -43,49 +43,8 @@ def build_sar(folder):
     return target.name
 
 
-# RETRIES
-# The kit's devices and the nA loops' regenerative snaps leave ngspice, now and then, unable to
-# find a step ("timestep too small") at a moment that moves with any small change of the run (see
-# the solver note in doc/notes). Such a run is made again with a tighter reltol, which changes the
-# step history and only adds accuracy; every attempt's deck and log stay in the run's folder. Any
-# other error, or a stop in the last attempt, fails the run.
-RETRY_OPTIONS = [".option reltol=5e-5", ".option reltol=2e-5"]
-
-
-class SolverStop(MeasureError):
-    """ngspice stopped on a time step too small."""
-
-
-def run(folder, deck_text, name="run", header=None):
-    """Run one deck in batch mode; fail on any error line or a missing completion mark.
-
-    With the header's path given, a run that stops on a time step too small is made again with the
-    options of RETRY_OPTIONS, added right after the line that includes the header."""
-    attempts = [(name, deck_text)]
-    if header is not None:
-        attempts += [(f"{name}_retry{index}", with_option(deck_text, header, option))
-                     for index, option in enumerate(RETRY_OPTIONS, start=1)]
-    for index, (label, text) in enumerate(attempts):
-        try:
-            return _run_once(folder, text, label)
-        except SolverStop as stop:
-            if index == len(attempts) - 1:
-                raise
-            print(f"{stop}; run again with {RETRY_OPTIONS[index]}", file=sys.stderr)
-    raise MeasureError("no attempt was made")
-
-
-def with_option(deck_text, header, option):
-    """The deck with an option line added right after the line that includes the header."""
-    lines = deck_text.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and words[1].strip('"') == str(header):
-            return "\n".join(lines[:index + 1] + [option] + lines[index + 1:]) + "\n"
-    raise MeasureError(f"the deck does not include the header {header}")
-
-
-def _run_once(folder, deck_text, name):
+def run(folder, deck_text, name="run"):
+    """Run one deck in batch mode; any error line or a missing completion mark fails the run."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
@@ -95,8 +54,7 @@ def _run_once(folder, deck_text, name):
     bad = [line.strip() for line in FATAL.findall(text)]
     if result.returncode != 0 or bad or DONE not in text:
         reason = bad[0] if bad else f"exit {result.returncode}" if result.returncode else "the run did not complete"
-        error = SolverStop if any("timestep too small" in line.lower() for line in bad) else MeasureError
-        raise error(f"ngspice {deck}: {reason} (see {log})")
+        raise MeasureError(f"ngspice {deck}: {reason} (see {log})")
     return text
 
 
