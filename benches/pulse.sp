@@ -33,7 +33,8 @@ rtrim0 trim0 0 1k
 vrst rst_src 0 pwl(0 0 10u {vdd} 80u {vdd} 80.002u 0)
 rrst rst_src rst 1k
 
-.tran 0.1n 85u 0 5n uic
+* at most 100 ns a step where nothing moves; the edges and the delay ramp set their own steps
+.tran 10n 85u 0 50n uic
 
 .control
 set wr_singlescale

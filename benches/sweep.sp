@@ -44,7 +44,10 @@ vrst_frame rst_frame 0 pulse(0 {vdd} 84u 2n 2n 0.998u 5u)
 brst rst_src 0 v = max(v(rst_power), v(rst_frame))
 rrst rst_src rst 1k
 
-.tran 1n 160u 0 10n uic
+* SOLVER: the project's options and a 10 ns maximum step. The law is within 0.25 fC of a run with a
+* 0.1 fC charge tolerance and 100 ns steps (tt, schematic), which took four times as long: the
+* tolerance holds the step near 1 ns wherever the membrane ramps.
+.tran 10n 160u 0 10n uic
 
 .control
 set wr_singlescale

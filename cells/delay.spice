@@ -15,7 +15,7 @@ xnfire   fire  idle vss   vss sg13_lv_nmos w=0.4u l=0.13u
 * would put enough drain capacitance on cd to exceed the width by itself.
 * A 10 nA copy from vbp feeds a short local diode instead; this branch is the
 * delay's only current at rest. vbn is not used.
-xpfeed   vloc  vbp  vdd   vdd sg13_lv_pmos w=2u l=10u
+xpfeed   vloc  vbp  vdd   vdd sg13_lv_pmos w=2.3u l=10u
 xndiode  vloc  vloc vss   vss sg13_lv_nmos w=1u l=4u
 
 * LOCAL DECOUPLING

@@ -12,10 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 DONE = "rouvel run complete"
 
 # A line of these in the log voids the run: ngspice's error and fatal lines, aborted or
-# interrupted analyses, a time step too small, a failed convergence, an unknown vector.
+# interrupted analyses, a time step too small, a failed convergence, an unknown vector. A pause
+# that the deck asked for (stop when) is not one of them.
 FATAL = re.compile(r"(?im)^(?:\s*(?:error\b(?!\s*=)|error:|fatal\b).*"
                    r"|.*(?:timestep too small|simulation\(s\) aborted|interrupted due to error|singular matrix"
-                   r"|no such vector|not converg|doanalyses).*)$")
+                   r"|no such vector|not converg|doanalyses(?!: pause requested)).*)$")
 
 
 class Point:

@@ -221,8 +221,8 @@ class Tables(unittest.TestCase):
 
 class Search(unittest.TestCase):
     def setUp(self):
-        import trim
-        self.trim = trim
+        from rouvel import rig
+        self.trim = rig
 
     def test_code_found(self):
         self.assertEqual(self.trim.read_search(CASES / "search_1010.txt"), 0b1010)

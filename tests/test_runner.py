@@ -1,11 +1,12 @@
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rouvel import spice  # noqa: E402
+from rouvel import rig, spice  # noqa: E402
 from rouvel.measure import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -38,6 +39,36 @@ class FatalLines(unittest.TestCase):
         for line in ("Circuit: mirror: burst charge after idle, idle error and pin loop step",
                      "burst_error_pct = -0.6", "Warning: Dynamic gmin stepping failed"):
             self.assertFalse(spice.FATAL.search(line), line)
+
+    def test_a_pause_the_deck_asked_for_does_not(self):
+        self.assertFalse(spice.FATAL.search("doAnalyses: pause requested"))
+
+    def test_other_analysis_stops_do(self):
+        self.assertTrue(spice.FATAL.search("doAnalyses: iteration limit reached"))
+
+
+class SearchLength(unittest.TestCase):
+    def write_rtl(self, folder, text):
+        path = Path(folder) / "trim_sar.sv"
+        path.write_text(text)
+        return path
+
+    def test_wait_read_from_the_rtl(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write_rtl(folder, "module m #(\n    parameter int WAIT_CYCLES = 37  // hold\n) ();\n")
+            self.assertEqual(rig.wait_cycles(path), 37)
+
+    def test_rtl_without_a_wait_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(MeasureError):
+                rig.wait_cycles(self.write_rtl(folder, "module m ();\n"))
+
+    def test_product_rtl_has_one(self):
+        self.assertGreater(rig.wait_cycles(), 0)
+
+    def test_stop_covers_the_wait_and_four_frames(self):
+        # reset at 0.2 us, 10 clocks of wait, 1 to start, 4 frames of 5, 2 to settle
+        self.assertAlmostEqual(rig.search_stop(10) * 1e6, 33.2)
 
 
 if __name__ == "__main__":
