@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Crowbar of the detector and the latch set input: the largest 1 us average of the vdd_det current
-over each code's ramp and rest, worst code."""
+over each code's slow ramp and rest, worst code."""
 
 import os
 import sys
@@ -10,51 +10,116 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rouvel import measure  # noqa: E402
 
-FIRST_FRAME_S = 80e-6
-FRAME_S = 130e-6
-FIND_S = 30e-6
-SETTLE_S = 3e-6
 WINDOW_S = 1e-6
+SLOPE_V_PER_S = 1e3
+SLOPE_TOLERANCE = 0.1
+LEAST_BACKOFF_V = 0.04
+REST_BELOW_V = 0.002
+REST_ABOVE_V = 0.02
+COLUMNS = ["time", "i(vdet)", "v(mem)", "v(xcore.det2)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)",
+           "v(xcore.hold)"]
+TIMING = ("first_s", "frame_s", "frames", "ramp_start_s", "ramp_s", "rest_s")
 
 
-def worst(folder, vdd):
-    """The largest 1 us average of the vdd_det current in each code's frame, codes 0 to 15."""
-    path = Path(folder) / "detector.txt"
-    table = measure.read_table(path, ["time", "i(vdet)", "v(mem)", "v(xcore.det2)", "v(trim3)", "v(trim2)",
-                                      "v(trim1)", "v(trim0)"])
+def read_timing(path):
+    """The frame timing that the deck's control section writes beside its record."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error.strerror}") from error
+    timing = {}
+    for words in lines:
+        if len(words) != 2:
+            raise measure.MeasureError(f"{path}: cannot read the line '{' '.join(words)}'")
+        try:
+            timing[words[0]] = float(words[1])
+        except ValueError as error:
+            raise measure.MeasureError(f"{path}: {words[0]} is not a number") from error
+    missing = [name for name in TIMING if name not in timing]
+    if missing:
+        raise measure.MeasureError(f"{path}: no {', '.join(missing)}")
+    if timing["frames"] < 1 or timing["frames"] != int(timing["frames"]):
+        raise measure.MeasureError(f"{path}: {timing['frames']:g} frames")
+    if min(timing[name] for name in TIMING) < 0 or timing["ramp_s"] <= 0 or timing["rest_s"] < WINDOW_S:
+        raise measure.MeasureError(f"{path}: frame timing out of range")
+    return timing
+
+
+def check_hold(time, hold, first, vdd):
+    """The power-on hold must have let go before the first frame and stay released."""
+    after = [level for moment, level in zip(time, hold) if moment >= first]
+    if not after:
+        raise measure.MeasureError(f"the run ends before the first frame at {first * 1e6:g} us")
+    if max(after) > 0.1 * vdd:
+        raise measure.MeasureError(f"the power-on hold is at {max(after):.3f} V after the first frame starts")
+
+
+def frame_figures(time, table, drawn, start, timing, vdd):
+    """Code, current, switching point and rest offset of the frame that starts at start."""
+    mem, det2 = table["v(mem)"], table["v(xcore.det2)"]
+    ramp_start = start + timing["ramp_start_s"]
+    ramp_stop = ramp_start + timing["ramp_s"]
+    rest_stop = ramp_stop + timing["rest_s"]
+    code = measure.decode_code([measure.sample(time, table[f"v(trim{bit})"], ramp_start) for bit in (3, 2, 1, 0)], vdd)
+    if measure.sample(time, det2, ramp_start) > 0.1 * vdd:
+        raise measure.MeasureError(f"code {code:04b}: det2 is already high where the slow ramp starts")
+    try:
+        crossed = measure.crossing(time, det2, vdd / 2, "rise", after=ramp_start)
+    except measure.MeasureError:
+        crossed = rest_stop
+    if crossed >= rest_stop:
+        raise measure.MeasureError(f"code {code:04b}: det2 does not cross half supply on the slow ramp or the rest")
+    switch = measure.sample(time, mem, crossed)
+    low, high = measure.sample(time, mem, ramp_start), measure.sample(time, mem, ramp_stop)
+    slope = (high - low) / timing["ramp_s"]
+    if abs(slope / SLOPE_V_PER_S - 1) > SLOPE_TOLERANCE:
+        raise measure.MeasureError(f"code {code:04b}: mem ramps at {slope * 1e-3:.3f} V/ms")
+    if switch - low < LEAST_BACKOFF_V:
+        raise measure.MeasureError(f"code {code:04b}: the slow ramp starts only {(switch - low) * 1e3:.1f} mV "
+                                   "below the switching point")
+    rest = measure.integral(time, mem, ramp_stop, rest_stop) / timing["rest_s"]
+    if not -REST_BELOW_V <= rest - switch <= REST_ABOVE_V:
+        raise measure.MeasureError(f"code {code:04b}: mem rests {(rest - switch) * 1e3:.1f} mV from its switching point")
+    current = measure.window_average_max(time, drawn, WINDOW_S, ramp_start, rest_stop)
+    return code, current, switch, rest - switch
+
+
+def codes(folder, vdd):
+    """Figures of each frame: code, largest 1 us current, switching point and rest offset."""
+    folder = Path(folder)
+    timing = read_timing(folder / "detector_frames.txt")
+    table = measure.read_table(folder / "detector.txt", COLUMNS)
     time = table["time"]
+    measure.check_time(time)
+    check_hold(time, table["v(xcore.hold)"], timing["first_s"], vdd)
     # ngspice gives a source's current into its positive node: the supply delivers -i
     drawn = [-value for value in table["i(vdet)"]]
-    currents = []
-    for code in range(16):
-        start = FIRST_FRAME_S + code * FRAME_S
-        stop = start + FRAME_S
-        applied = measure.decode_code([measure.sample(time, table[f"v(trim{bit})"], start + SETTLE_S)
-                                       for bit in (3, 2, 1, 0)], vdd)
-        if applied != code:
-            raise measure.MeasureError(f"{path}: code {applied:04b} applied in frame {code}")
-        # the fast search crosses first; the slow ramp from 80 mV below must cross again in the frame
-        found = measure.crossing(time, table["v(xcore.det2)"], vdd / 2, "rise", after=start + SETTLE_S)
-        if found > start + FIND_S:
-            raise measure.MeasureError(f"{path}: code {code:04b} was not found within {FIND_S * 1e6:g} us")
-        below = measure.crossing(time, table["v(xcore.det2)"], vdd / 2, "fall", after=found)
-        rested = measure.crossing(time, table["v(xcore.det2)"], vdd / 2, "rise", after=below)
-        if rested > stop:
-            raise measure.MeasureError(f"{path}: code {code:04b} did not reach its switching point again in its frame")
-        currents.append(measure.window_average_max(time, drawn, WINDOW_S, below, stop))
-    return currents
+    frames = []
+    for index in range(int(timing["frames"])):
+        start = timing["first_s"] + index * timing["frame_s"]
+        frames.append(frame_figures(time, table, drawn, start, timing, vdd))
+    return frames
+
+
+def worst(frames):
+    """The frame with the largest current."""
+    return max(frames, key=lambda frame: frame[1])
 
 
 def main():
-    currents = worst(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
-    print("vdd_det current by code (nA): " + " ".join(f"{current * 1e9:.2f}" for current in currents), file=sys.stderr)
-    print(f"i_max_na = {max(currents) * 1e9:.4g}")
-    print(f"worst_code = {currents.index(max(currents))}")
+    frames = codes(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+    for code, current, switch, offset in frames:
+        print(f"code {code:04b}: {current * 1e9:.2f} nA, switches at {switch:.4f} V, rests {offset * 1e3:+.1f} mV from it",
+              file=sys.stderr)
+    code, current, _, _ = worst(frames)
+    print(f"i_max_na = {current * 1e9:.4g}")
+    print(f"worst_code = {code}")
+    print(f"rest_offset_mv = {max(frame[3] for frame in frames) * 1e3:.3g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, KeyError) as error:
+    except (measure.MeasureError, KeyError, ValueError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
         sys.exit(1)

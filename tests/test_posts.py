@@ -115,48 +115,98 @@ class Sweep(unittest.TestCase):
                 sweep_post.charges(folder, 1.2)
 
 
-def detector_rows(drawn_of_code, crosses=lambda code: True, vdd=1.2, step=0.5e-6):
-    """Rows of detector.txt: in each frame the code, det2 high from 8 to 12 us (the fast search)
-    and again from 60 us (the slow ramp reaching the switching point), and a steady drawn current
-    with a 2 us bump of drawn_of_code(code) just before that."""
-    names = ["time", "i(vdet)", "v(mem)", "v(xcore.det2)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
+CASES = ROOT / "tests" / "cases"
+DETECTOR_NAMES = ["time", "i(vdet)", "v(mem)", "v(xcore.det2)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)",
+                  "v(xcore.hold)"]
+
+
+def detector_record(folder, frames, vdd=1.2, step=0.25e-6, hold_until=45e-6, backoff=0.06, offset=0.005,
+                    timing="detector_frames.txt"):
+    """detector.txt for the frames of tests/cases/detector_frames.txt, one (code, bump, switch) a frame.
+
+    mem rises to backoff below switch + offset, ramps at 1 V/ms to switch + offset and rests there;
+    det2 is high while mem is above switch (never, for a switch of None). vdd_det draws 20 nA, and
+    bump nA more for the 0.5 us that follow the crossing, so that its 1 us average is 20 + bump / 2 nA."""
+    timing_path = Path(folder) / "detector_frames.txt"
+    timing_path.write_text((CASES / timing).read_text())
+    first, frame, ramp_start, ramp, rest = 80e-6, 90e-6, 6e-6, 60e-6, 21e-6
     rows = []
-    stop = detector_post.FIRST_FRAME_S + 16 * detector_post.FRAME_S
-    for k in range(int(round(stop / step)) + 1):
+    for k in range(int(round((first + len(frames) * frame) / step)) + 1):
         moment = k * step
-        code = min(15, max(0, int((moment - detector_post.FIRST_FRAME_S) // detector_post.FRAME_S)))
-        into = moment - detector_post.FIRST_FRAME_S - code * detector_post.FRAME_S
-        bits = [vdd * ((code >> bit) & 1) for bit in (3, 2, 1, 0)]
-        det2 = vdd if 8e-6 <= into < 12e-6 or (crosses(code) and into >= 60e-6) else 0.0
-        drawn = drawn_of_code(code) if 58e-6 <= into < 60e-6 else 8e-9
-        rows.append((moment, -drawn, 0.4, det2, *bits))
-    return names, rows
+        index = int((moment - first) // frame)
+        code, bump, switch, into = 0, 0.0, None, -1.0
+        if 0 <= index < len(frames):
+            code, bump, switch = frames[index]
+            into = moment - first - index * frame
+        level = (switch if switch is not None else 0.4) + offset
+        if into < 1e-6:
+            mem = 0.0
+        elif into < 3e-6:
+            mem = (level - backoff) * (into - 1e-6) / 2e-6
+        elif into < ramp_start:
+            mem = level - backoff
+        elif into < ramp_start + ramp:
+            mem = level - backoff + backoff * (into - ramp_start) / ramp
+        elif into < ramp_start + ramp + rest:
+            mem = level
+        elif into < ramp_start + ramp + rest + 2e-6:
+            mem = level * (1 - (into - ramp_start - ramp - rest) / 2e-6)
+        else:
+            mem = 0.0
+        det2 = vdd if switch is not None and mem > switch else 0.0
+        crossed = ramp_start + ramp - offset / 1e3
+        drawn = 20e-9 + (bump * 1e-9 if switch is not None and crossed <= into < crossed + 0.5e-6 else 0.0)
+        bits = [vdd * ((code >> bit) & 1) if 0.1e-6 < into < frame - 1e-6 else 0.0 for bit in (3, 2, 1, 0)]
+        rows.append((moment, -drawn, mem, det2, *bits, vdd if moment < hold_until else 0.0))
+    write(Path(folder) / "detector.txt", DETECTOR_NAMES, rows)
 
 
 class Detector(unittest.TestCase):
-    def worst(self, drawn_of_code, crosses=lambda code: True):
+    def codes(self, frames, **options):
         with tempfile.TemporaryDirectory() as folder:
-            names, rows = detector_rows(drawn_of_code, crosses)
-            write(Path(folder) / "detector.txt", names, rows)
-            return detector_post.worst(folder, 1.2)
+            detector_record(folder, frames, **options)
+            return detector_post.codes(folder, 1.2)
 
-    def test_supply_sign_and_worst_code(self):
-        currents = self.worst(lambda code: 28e-9 if code == 5 else (10 + code) * 1e-9)
-        self.assertAlmostEqual(max(currents) * 1e9, 28.0, delta=0.05)
-        self.assertEqual(currents.index(max(currents)), 5)
+    def test_known_current_and_switching_point(self):
+        figures = self.codes([(0, 5.0, 0.40), (6, 2.0, 0.35)])
+        self.assertEqual([figure[0] for figure in figures], [0, 6])
+        self.assertAlmostEqual(figures[0][1] * 1e9, 22.5, delta=0.05)
+        self.assertAlmostEqual(figures[1][1] * 1e9, 21.0, delta=0.05)
+        self.assertAlmostEqual(figures[0][2], 0.40, delta=0.001)
+        self.assertAlmostEqual(figures[1][3], 0.005, delta=0.001)
 
-    def test_worst_code_in_the_other_order(self):
-        currents = self.worst(lambda code: 28e-9 if code == 12 else (25 - code) * 1e-9)
-        self.assertEqual(currents.index(max(currents)), 12)
+    def test_worst_code_in_both_orders(self):
+        self.assertEqual(detector_post.worst(self.codes([(3, 6.0, 0.38), (9, 4.0, 0.34)]))[0], 3)
+        self.assertEqual(detector_post.worst(self.codes([(3, 4.0, 0.38), (9, 6.0, 0.34)]))[0], 9)
 
     def test_code_that_never_switches_fails(self):
         with self.assertRaises(MeasureError):
-            self.worst(lambda code: 10e-9, crosses=lambda code: code != 7)
+            self.codes([(0, 5.0, 0.40), (6, 2.0, None)])
+
+    def test_short_backoff_fails(self):
+        with self.assertRaises(MeasureError):
+            self.codes([(0, 5.0, 0.40), (6, 2.0, 0.35)], offset=0.025)
+
+    def test_ramp_at_half_the_rate_fails(self):
+        with self.assertRaises(MeasureError):
+            self.codes([(0, 5.0, 0.40), (6, 2.0, 0.35)], backoff=0.03)
+
+    def test_hold_still_asserted_fails(self):
+        with self.assertRaises(MeasureError):
+            self.codes([(0, 5.0, 0.40), (6, 2.0, 0.35)], hold_until=85e-6)
+
+    def test_garbled_timing_fails(self):
+        for timing in ("detector_frames_garbled.txt", "detector_frames_no_ramp.txt"):
+            with self.assertRaises(MeasureError):
+                self.codes([(0, 5.0, 0.40), (6, 2.0, 0.35)], timing=timing)
 
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(MeasureError):
-                detector_post.worst(folder, 1.2)
+                detector_post.codes(folder, 1.2)
+            (Path(folder) / "detector_frames.txt").write_text((CASES / "detector_frames.txt").read_text())
+            with self.assertRaises(MeasureError):
+                detector_post.codes(folder, 1.2)
 
 
 if __name__ == "__main__":
