@@ -42,7 +42,9 @@ driven through 10 Ohm, so that the reset device, which stays on while det2 is hi
 under 1 mV (through 100 Ohm it pulled mem 5 mV back below the switching point and the loop fired
 again every few us). The post checks that the hold has let go before the first frame, that det2
 is low where each slow ramp starts, that mem ramps at 1 V/ms from at least 40 mV below the level
-where det2 crosses, and that it rests within -2 to +20 mV of that level.
+where det2 crosses, and that it rests within -2 to +20 mV of that level. The deck keeps the
+project's solver options and limits the step to 0.5 us, which puts two or more points in every
+1 us average on the quiet ramps.
 
 The search's level lies above the 1 V/ms crossing by the detector's delay at 5 V/ms: 6.7 mV at tt,
 5.6 mV at ff and 9.0 mV at ss_cold (rest_offset_mv). There the latch has fired once and det2 stays
@@ -52,10 +54,17 @@ The sign-off run tries codes 0000 and 0001. In the 16-code runs the current fall
 the lowest codes to the highest (tt 24.11 to 23.67 nA, ff 25.52 to 24.60 nA); the worst code was
 0001 at tt (24.11 nA, 0000 gave 24.09 nA) and 0000 at ff (25.52 nA).
 
-Not fixed: the simulator's stop inside a snap. It came in about one snap in a hundred, and a
-run holds some twelve snaps (two codes, two runs, a fire and a re-arm each), so some runs of the
-sign-off can still stop. The cure is in the simulator (restarting a rejected step from the last
-accepted solution) or in the snaps' own node loads, which are the cells', not the bench's.
+Not fixed: the simulator's stop inside a snap. It came in about one snap in a hundred, and the
+power-up has snaps of its own (the latch waking, the hold's lock): in the mismatch run at tt,
+sample 29 stopped at 23.0 us, before the first frame (named node xiref.low), and with a 0.2 us
+step limit ss and ss_cold stopped at 25.8 us. So some runs of the sign-off can still stop, in
+this bench as in the others that start from the supply ramp. The cure is in the simulator
+(restarting a rejected step from the last accepted solution) or in the snaps' own node loads,
+which are the cells', not the bench's.
+
+Also open: the two codes were chosen from the 16-code runs at tt and ff. In mismatch the worst
+of the two alternates between 0000 (16 samples) and 0001 (13 samples), so a sample's worst code
+may lie beyond them; no 16-code run was made in mismatch.
 
 ## Runs
 All on the schematic, `signoff sim signoff/neuron.toml detector --samples 0` under taskset on
@@ -63,6 +72,14 @@ two cores shared with other work (wall time with two runs side by side).
 
 | run | corner | settings | result |
 |---|---|---|---|
+| 2 codes (0000, 0001), the sign-off deck | tt | trtol 7, step 0.5 us | 24.23 nA, code 0000, 22 s |
+| the same | ss | trtol 7, step 0.5 us | 23.66 nA, code 0001, 23 s |
+| the same | ff | trtol 7, step 0.5 us | 25.74 nA, code 0000, 19 s |
+| the same | ss_cold | trtol 7, step 0.5 us | 22.68 nA, code 0001, 24 s |
+| the same | ff_hot | trtol 7, step 0.5 us | 28.54 nA, code 0000, 18 s |
+| the same, step 0.2 us | tt, ff | trtol 7 | 24.05 nA (24 s), 25.52 nA (26 s) |
+| the same, step 0.2 us | ss, ss_cold | trtol 7 | stop at 25.8 us (power-up) in both |
+| the sign-off deck, 30 samples (`--corner tt -j 2`) | tt | trtol 7, step 0.5 us | 29 samples 19.92 to 29.24 nA (sample 25), sample 29 stopped at 23.0 us; 324 s for 31 runs on two cores |
 | 16 codes (allcodes=1) | tt | trtol 1, step 0.5 us | 24.11 nA, worst code 0001, 302 s |
 | 16 codes | ff | trtol 7, step 0.2 us | 25.52 nA, worst code 0000, no stop |
 | 16 codes | tt | trtol 7, step 0.2 us | stop at 1518 us (slow run, re-arm after code 1111) |
