@@ -14,13 +14,14 @@ Rouvel crowbar: current of vdd_det while mem ramps at 1 V/ms to the switching po
 * predictor: after a Newton failure ngspice restarts the shorter step from the failed iterate,
 * and every later attempt fails too ("timestep too small", naming the first free node,
 * xiref.refc). Such failures come inside the latch and delay snaps, in about one snap in a
-* hundred (bench-detector-sequencer note), and void the run.
+* hundred (note "Detector bench: solver stops and the behavioural sequencer"), and void
+* the run.
 
 * CODES
 * allcodes=1 tries all 16 codes, some four minutes a run at tt. The current varies by under
 * 1 nA over the codes and the longest input stacks (lowest codes) draw the most, so the
 * sign-off run tries 0000 and 0001, the worst codes of the 16-code runs at ff and tt, to keep
-* a run near 30 s.
+* a run near 20 s.
 .param allcodes=0
 .param kept0=0 kept1=1
 .param ncodes={allcodes ? 16 : 2}
@@ -28,7 +29,7 @@ Rouvel crowbar: current of vdd_det while mem ramps at 1 V/ms to the switching po
 * FRAMES
 * The deck runs twice from the supply ramp, with the same sample. The search run takes each
 * code in a frame of its own and ramps mem from 0 V at 5 V/ms until det2 crosses half supply;
-* the level there is that code's switching point, some 6 mV (tt) to 9 mV (ss_cold) above the
+* the level there is that code's switching point, some 6 mV (ff) to 10 mV (ff_hot) above the
 * level where the 1 V/ms ramp crosses. The slow run takes the same codes, lifts mem from 0 V to
 * 60 mV below that level, ramps it at 1 V/ms to the level and rests there for 21 us.
 .param searching=1
