@@ -1,7 +1,9 @@
 CONFIG := signoff/neuron.toml
 PYTHON ?= python3
+CORNER ?= tt
+BENCHES := trim main burst sweep detector mirror leak pulse powerup supply
 
-.PHONY: all trimmed test unit signoff bench plots clean
+.PHONY: all trimmed test unit signoff bench plots clean $(BENCHES)
 
 all: trimmed
 
@@ -19,11 +21,12 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-# One bench at one corner while designing: make bench BENCH=pulse CORNER=ss
-BENCH ?= pulse
-CORNER ?= tt
-bench:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+# One bench at one corner while designing: make pulse CORNER=ss (the trim bench at 27 C and 1.2 V)
+trim:
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0 --at vdd=1.2 --at temp=27
+
+$(filter-out trim,$(BENCHES)):
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # The datasheet's plots from the last sign-off run (needs matplotlib: pip install matplotlib)
 plots:

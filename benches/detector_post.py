@@ -23,21 +23,7 @@ TIMING = ("first_s", "frame_s", "frames", "ramp_start_s", "ramp_s", "rest_s")
 
 def read_timing(path):
     """The frame timing that the deck's control section writes beside its record."""
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error.strerror}") from error
-    timing = {}
-    for words in lines:
-        if len(words) != 2:
-            raise measure.MeasureError(f"{path}: cannot read the line '{' '.join(words)}'")
-        try:
-            timing[words[0]] = float(words[1])
-        except ValueError as error:
-            raise measure.MeasureError(f"{path}: {words[0]} is not a number") from error
-    missing = [name for name in TIMING if name not in timing]
-    if missing:
-        raise measure.MeasureError(f"{path}: no {', '.join(missing)}")
+    timing = measure.read_settings(path, TIMING)
     if timing["frames"] < 1 or timing["frames"] != int(timing["frames"]):
         raise measure.MeasureError(f"{path}: {timing['frames']:g} frames")
     if min(timing[name] for name in TIMING) < 0 or timing["ramp_s"] <= 0 or timing["rest_s"] < WINDOW_S:

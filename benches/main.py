@@ -11,8 +11,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rouvel import measure, rig, spice  # noqa: E402
 
-# Pulses start 10 us before the release, so that the mirror carries a settled train when it opens.
-LEAD_S = 10e-6
+# Pulses start 2 us before the release, so that every input has carried a pulse and the mirror a
+# settled train when the membrane opens.
+LEAD_S = 2e-6
+# A charge tolerance of 1 fC: each pulse edge moves some 50 fF of synapse line, and 0.1 fC held the
+# step near 1 ns through every pulse (20,922 steps for 10 us of pulses at tt). At tt, code 1000, a
+# constant 50 nA fired 0.28 fC early against a run at 2 ns steps.
+OPTIONS = ".option chgtol=1e-15"
 IDLE_S = 1e-3
 # 10 us after the first counted pulse leaves room for 120 fC at the train's 50 nA average.
 COUNT_S = 10e-6
@@ -41,7 +46,7 @@ def main():
 
     control = rig.measure_control(point.temp, stop, "pulses", point.vdd, step=step)
     spice.run(point.folder, rig.deck(point, [rig.PULSED_INPUTS, rig.BENCH_CODE], control,
-                                     "input pulses on four inputs on the code found", vsup=point.vdd, first=first,
+                                     "input pulses on four inputs on the code found", options=OPTIONS, vsup=point.vdd, first=first,
                                      **rig.code_values(code)), "pulses")
     spice.figure("q_fire_fc", charge(point.folder / "pulses.txt", point.vdd, start))
 

@@ -9,29 +9,33 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rouvel import measure  # noqa: E402
 
-RELEASE_S = 80e-6
-FRAME_S = 5e-6
-FIRING_S = 4e-6
+FRAMES = ("release_s", "frame_s", "firing_s")
+CODES = 16
 
 
 def charges(folder, vdd):
-    """Charge to fire for codes 0 to 15, one frame each, from sweep.txt in the run's folder."""
+    """Charge to fire for codes 0 to 15, one frame each, from sweep.txt in the run's folder and the
+    frame timing that the deck writes beside it."""
+    timing = measure.read_settings(Path(folder) / "sweep_frames.txt", FRAMES)
+    release_s, frame_s, firing_s = (timing[name] for name in FRAMES)
+    if not 0 < firing_s < frame_s or release_s <= 0:
+        raise measure.MeasureError(f"{folder}: frame timing out of range")
     path = Path(folder) / "sweep.txt"
     table = measure.read_table(path, ["time", "i(vm1)", "v(spike)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)",
                                       "v(xneuron.xcore.hold)"])
     time = table["time"]
-    if measure.sample(time, table["v(xneuron.xcore.hold)"], RELEASE_S) > vdd / 2:
+    if measure.sample(time, table["v(xneuron.xcore.hold)"], release_s) > vdd / 2:
         raise measure.MeasureError(f"{path}: the power-on hold is still asserted at the release")
     found = []
-    for code in range(16):
-        release = RELEASE_S + code * FRAME_S
+    for code in range(CODES):
+        release = release_s + code * frame_s
         applied = measure.decode_code([measure.sample(time, table[f"v(trim{bit})"], release) for bit in (3, 2, 1, 0)],
                                       vdd)
         if applied != code:
             raise measure.MeasureError(f"{path}: code {applied:04b} applied in frame {code}")
         fired = measure.crossing(time, table["v(spike)"], vdd / 2, "rise", after=release)
-        if fired > release + FIRING_S:
-            raise measure.MeasureError(f"{path}: code {code:04b} did not fire within {FIRING_S * 1e6:g} us")
+        if fired > release + firing_s:
+            raise measure.MeasureError(f"{path}: code {code:04b} did not fire within {firing_s * 1e6:g} us")
         found.append(measure.charge_to_fire(time, table["i(vm1)"], table["v(spike)"], release, vdd))
     return found
 

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had no part in it and
 worked concrete cases through it by hand. No simulation was run for that review. Each finding
 below is kept with the test or run of this project that covers it. A second reading of the plan
-and the specification later raised four more cases (S1 to S4), also found without simulation.
+and the specification later raised four more cases (S1 to S4), also found without simulation. A
+review of the revised plan after the first cut, again by a reviewer with no part in it and
+without simulation, raised five more (V1 to V5).
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +134,51 @@ and the specification later raised four more cases (S1 to S4), also found withou
        listed no feedback amplifier and so no stability row). This change of the architecture
        has not had the outside review that R1-R8 had; its loops are covered by a stability row.
      - open
-     - Each pin's push-pull drive sees the pass device's gate and its own MIMs; a 50 nA step
-       on a pin shows no overshoot at tt and ss_cold in the mirror bench (schematic).
-     - mirror bench at every corner (mirror_pin_overshoot, mirror_burst_error,
+     - Each pin's push-pull drive sees the pass device's gate and its own MIMs. The stability
+       row is now the locked row pin_loop_stability (see V2).
+     - mirror bench at every corner (pin_loop_stability, mirror_burst_error,
        mirror_gain_error, mirror_idle_error, mirror_pin_headroom)
+   * - V1
+     - The trim law's bar of 88-112 fC at every corner with steps of at most 5 fC inside it
+       cannot be met by four bits: with ss some 28 fC above tt and ff some 25 fC below at one
+       code, the tt law must cover 77 fC in 5 fC steps, 16 steps where four bits give 15. Read
+       literally, codes at 87.9 and 112.1 fC pass and trim to 112.1 fC.
+     - serious
+     - The bar is the lowest code at most 92 fC and the highest at least 108 fC at tt, ss and
+       ff, monotonic, every step that touches 95-105 fC at most 5 fC and none above 8 fC.
+     - sweep bench at every corner and in mismatch (trim_sweep_step, trim_sweep_low,
+       trim_sweep_high); the redesigned detector is not built yet (pending, q_fire_trimmed)
+   * - V2
+     - The pin loops' stability was judged on the turn-on edge of a 50 nA step alone, under
+       backward Euler with a 5 ns step, which damps a ring: a 50 MHz ring with damping 0.2
+       (53 % overshoot) reads 7.7 %. The release edge already lifted a pin 9-18 mV.
+     - serious
+     - The figure is the largest overshoot over both edges of a 0 to 50 nA step and over small
+       steps (10 % about 0.1, 50 and 200 nA), against the settled level, in a mirror deck at
+       gear order 2 with a step under a twentieth of the fastest ring.
+     - mirror bench at every corner (pin_loop_stability)
+   * - V3
+     - The crowbar budget of 25 nA was the first cut's own sum, which read 24.2 nA at tt and
+       up to 30.2 nA in mismatch; a mend made before the detector's redesign would be lost.
+     - serious
+     - The redesigned detector gets at most 22 nA at tt and 24 nA at ff at its worst code,
+       with its sources sized for matching. Until then the rows are measured and listed.
+     - detector bench at every corner and in mismatch (detector_current,
+       detector_current_mismatch)
+   * - V4
+     - CI time: each trim run held a 125 us search whose floor was the search's own 100-clock
+       wait, so a faster bias alone still left the 62 trim runs at some 285 core-minutes.
+     - serious
+     - The power-on hold and the search's wait shrink together; the whole sign-off is to take
+       at most 30 minutes on the schematic, 40 with the extracted core and 45 with the model
+       and the flow.
+     - the README's bench table (runs and core-minutes of the last CI run); CI's elapsed time;
+       trim bench at every corner and sample (search_after_hold)
+   * - V5
+     - Planted faults: once the core is drawn its benches simulate the extracted layout, so a
+       patch to a cell file changes nothing there; and a trim leg of the wrong width is absorbed
+       by the search (a halved MSB segment still trims to 99 fC at tt), so no binding row fails.
+     - serious
+     - Core faults are patches to the layout script; the circuit fault that moves a model
+       figure is the leak sink of the wrong width (the leak stays schematic and its rows fail).
+     - not built yet (pending: fault-leak-width, fault-crowbar, fault-layout, fault-logic)

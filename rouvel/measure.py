@@ -41,6 +41,29 @@ def read_table(path, columns):
     return table
 
 
+def read_settings(path, names):
+    """Named numbers, one "name value" pair a line, as a deck's control section writes them beside
+    its record; every name asked for must be there."""
+    try:
+        lines = [line.split() for line in open(path).read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    settings = {}
+    for words in lines:
+        if len(words) != 2:
+            raise MeasureError(f"{path}: cannot read the line '{' '.join(words)}'")
+        try:
+            settings[words[0]] = float(words[1])
+        except ValueError as error:
+            raise MeasureError(f"{path}: {words[0]} is not a number") from error
+        if math.isnan(settings[words[0]]) or math.isinf(settings[words[0]]):
+            raise MeasureError(f"{path}: {words[0]} is not finite")
+    missing = [name for name in names if name not in settings]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return settings
+
+
 def check_time(time):
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError("time does not increase")

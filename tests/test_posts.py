@@ -79,18 +79,27 @@ class Supply(unittest.TestCase):
             self.assertEqual(supply_post.counts(path, 1.2), (1, 2))
 
 
-def sweep_rows(charge_of_code, current=50e-9, vdd=1.2):
-    """Rows of sweep.txt: a frame a code, the spike where the charge of that code is reached."""
+SWEEP_RELEASE_S = 30e-6
+SWEEP_FRAME_S = 4.5e-6
+SWEEP_FIRING_S = 4e-6
+
+
+def write_sweep(folder, charge_of_code, current=50e-9, vdd=1.2, frames=None):
+    """sweep.txt, a frame a code with the spike where the charge of that code is reached, and the
+    frame timing beside it."""
+    frames = (f"release_s {SWEEP_RELEASE_S}\nframe_s {SWEEP_FRAME_S}\nfiring_s {SWEEP_FIRING_S}\n"
+              if frames is None else frames)
+    (Path(folder) / "sweep_frames.txt").write_text(frames)
     rows = [(0, current, 0, 0, 0, 0, 0, vdd)]
     for code in range(16):
-        release = sweep_post.RELEASE_S + code * sweep_post.FRAME_S
+        release = SWEEP_RELEASE_S + code * SWEEP_FRAME_S
         bits = [vdd * ((code >> bit) & 1) for bit in (3, 2, 1, 0)]
         fire = release + charge_of_code(code) * 1e-15 / current
-        rows += [(release - 0.5e-6, current, 0, *bits, 0), (fire - 1e-9, current, 0, *bits, 0),
+        rows += [(release - 0.4e-6, current, 0, *bits, 0), (fire - 1e-9, current, 0, *bits, 0),
                  (fire + 1e-9, current, vdd, *bits, 0), (fire + 50e-9, current, vdd, *bits, 0),
                  (fire + 52e-9, current, 0, *bits, 0)]
-    rows.append((sweep_post.RELEASE_S + 16 * sweep_post.FRAME_S, current, 0, *[vdd] * 4, 0))
-    return rows
+    rows.append((SWEEP_RELEASE_S + 16 * SWEEP_FRAME_S, current, 0, *[vdd] * 4, 0))
+    write(Path(folder) / "sweep.txt", Sweep.names, rows)
 
 
 class Sweep(unittest.TestCase):
@@ -98,16 +107,32 @@ class Sweep(unittest.TestCase):
 
     def test_law_from_sixteen_frames(self):
         with tempfile.TemporaryDirectory() as folder:
-            write(Path(folder) / "sweep.txt", self.names, sweep_rows(lambda code: 130 - 4 * code))
+            write_sweep(folder, lambda code: 130 - 4 * code)
             law = sweep_post.charges(folder, 1.2)
             self.assertAlmostEqual(law[0], 130.0, delta=0.1)
             self.assertAlmostEqual(law[15], 70.0, delta=0.1)
 
     def test_code_that_never_fires_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            write(Path(folder) / "sweep.txt", self.names, sweep_rows(lambda code: 210 if code == 3 else 100))
+            write_sweep(folder, lambda code: 210 if code == 3 else 100)
             with self.assertRaises(MeasureError):
                 sweep_post.charges(folder, 1.2)
+
+    def test_frames_read_from_the_deck(self):
+        # the same record read with frames twice as long puts code 1's frame on code 2's trim bits
+        with tempfile.TemporaryDirectory() as folder:
+            write_sweep(folder, lambda code: 100, frames=f"release_s {SWEEP_RELEASE_S}\nframe_s {2 * SWEEP_FRAME_S}\n"
+                                                         f"firing_s {SWEEP_FIRING_S}\n")
+            with self.assertRaises(MeasureError):
+                sweep_post.charges(folder, 1.2)
+
+    def test_garbled_frames_fail(self):
+        for frames in ("release_s 30e-6\nframe_s 4.5e-6\n", "release_s 30e-6\nframe_s 4.5e-6\nfiring_s x\n",
+                       "release_s 30e-6\nframe_s 4.5e-6\nfiring_s 5e-6\n"):
+            with tempfile.TemporaryDirectory() as folder:
+                write_sweep(folder, lambda code: 100, frames=frames)
+                with self.assertRaises(MeasureError, msg=frames):
+                    sweep_post.charges(folder, 1.2)
 
     def test_missing_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
