@@ -1,7 +1,7 @@
 CONFIG := signoff/neuron.toml
 PYTHON ?= python3
 
-.PHONY: all trimmed test unit signoff bench plots clean
+.PHONY: all trimmed test unit signoff bench powerup-late plots clean
 
 all: trimmed
 
@@ -24,6 +24,14 @@ BENCH ?= pulse
 CORNER ?= tt
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# Power-up with the reference brought 40 us after the ramp, at the five corners (outside CI).
+# The deck is not part of the sign-off configuration, so it runs from one that includes it.
+LATE_CONFIG := build/powerup_late.toml
+powerup-late:
+	mkdir -p build
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "powerup_late"\ndeck = "benches/powerup_late.sp"\ncell = ["bias", "syn_mirror", "leak", "detector", "latch", "delay", "por"]\n' > $(LATE_CONFIG)
+	signoff sim $(LATE_CONFIG) powerup_late --corner tt,ss,ff,ss_cold,ff_hot --samples 0 --out build/signoff/powerup_late
 
 # The datasheet's plots from the last sign-off run (needs matplotlib: pip install matplotlib)
 plots:

@@ -16,9 +16,11 @@ xiref_ref iref_ref iref_ref 0 0 sg13_lv_nmos w=1u l=4u
 xiref_sink iref_low iref_ref 0 0 sg13_lv_nmos w=1u l=4u
 xiref_casc iref iref_refc iref_low 0 sg13_lv_nmos w=1u l=1u
 ciref iref 0 50f
-* the reference's decoupling, as in the bench library's reference sink
-cdec_refc iref_refc 0 200f
-cdec_ref iref_ref 0 200f
+* The reference's own decoupling is light, so that it follows the supply: with the library's
+* 200 fF its diodes charged from the ramping 10 nA until some 10 us after the ramp, and the
+* neuron's start-up was measured from that rather than from the supply.
+cdec_refc iref_refc 0 20f
+cdec_ref iref_ref 0 20f
 
 * NEURON at code 1000, reset low
 xneuron vdd 0 iref in1 in2 in3 in4 trim3 trim2 trim1 trim0 rst spike neuron
@@ -38,15 +40,15 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 rrst rst 0 1k
 
-* The run goes on well past the slowest release of the power-on hold (56 us after the ramp at
-* ss_cold), so that a spike at the release is seen; the membrane is checked again after it.
-.tran 1n 150u 0 20n uic
+* The run goes on past the slowest release of the power-on hold (20 us after the ramp at
+* ss_cold), so that a spike at the release is seen; the membrane is checked again from 35 us.
+.tran 1n 60u 0 20n uic
 
 .control
 run
-meas tran out_peak_v max v(spike) from=0 to=150u
+meas tran out_peak_v max v(spike) from=0 to=60u
 meas tran v_mem_v find v(xneuron.mem) at=15u
-meas tran v_mem_late_v max v(xneuron.mem) from=100u to=150u
+meas tran v_mem_late_v max v(xneuron.mem) from=35u to=60u
 let half = vsup_c / 2
 meas tran hold_release_s when v(xneuron.xcore.hold)=half fall=1 from=10u
 let hold_release_us = (hold_release_s - 10u) * 1e6

@@ -3,12 +3,11 @@
 .subckt por vdd vss vbp vbn hold
 
 * TIMER
-* p follows vdd through the MIM during the ramp and is then discharged by
-* about 0.6 nA (one 0.3u/30u finger of the vbn master), so hold lasts some
-* 20 us after the ramp ends at tt and ss, less at ff_hot (powerup bench).
-* A 3.8u MIM held 32 us at tt and ss, longer than the search's wait allows
-* for. Without iref the sink is off and hold stays asserted.
-xcp      p     vdd  cap_cmim w=3u l=3u
+* p follows vdd through the MIM during the ramp and is then discharged by one
+* 0.3u/30u finger on vbn (about 1 nA), so the timer starts once vbn is up and
+* lets go some 14-20 us after the ramp ends (powerup bench, five corners).
+* Without iref the sink is off and hold stays asserted.
+xcp      p     vdd  cap_cmim w=3.8u l=3.8u
 xsink    p     vbn  vss   vss sg13_lv_nmos w=0.3u l=30u
 
 * STARVED READ, about 4 nA from vbp

@@ -2,7 +2,11 @@
 `timescale 1ns / 1ps
 
 module trim_sar #(
-    parameter int WAIT_CYCLES = 100  // slowest power-on hold (about 66 us from the ramp at ss_cold), plus margin
+    // The slowest power-on hold seen lets go 35 us after the start of a 10 us supply ramp, in
+    // the trim bench at ss, whose reference sink first charges its own 400 fF of decoupling from
+    // 10 nA; 30 us in the power-up bench at ss_cold. 5 clocks more cover the timer's spread in
+    // mismatch.
+    parameter int WAIT_CYCLES = 40
 ) (
     input  logic       clk,
     input  logic       rst_n,
