@@ -32,7 +32,8 @@ Trim bench with a 36-clock wait: at tt (27 C, 1.2 V) the search's first trial ca
 after the release (search_after_hold) and the code found (1100) gave 98.5 fC; at ss_cold the
 search (27 C, 1.2 V) left only 2.7 us, which is why the wait is now 40 clocks. The last two
 searches of that ss_cold run (the 70 C, 1.32 V point and the corner's own point) were made
-after the change and gave 6.7 us.
+after the change and gave 6.7 us. With 40 clocks the trim bench at tt gives 10.0 us and the same
+code and charge.
 
 ## Reference brought late
 `make powerup-late` runs `benches/powerup_late.sp` at the five corners: the supply ramps over
