@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCHES := trim main burst sweep detector mirror leak pulse powerup supply
 
-.PHONY: all trimmed test unit signoff bench plots clean $(BENCHES)
+.PHONY: all trimmed test unit signoff powerup-late plots clean $(BENCHES)
 
 all: trimmed
 
@@ -27,6 +27,14 @@ trim:
 
 $(filter-out trim,$(BENCHES)):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# Power-up with the reference brought 40 us after the ramp, at the five corners (outside CI).
+# The deck is not part of the sign-off configuration, so it runs from one that includes it.
+LATE_CONFIG := build/powerup_late.toml
+powerup-late:
+	mkdir -p build
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "powerup_late"\ndeck = "benches/powerup_late.sp"\ncell = ["bias", "syn_mirror", "leak", "detector", "latch", "delay", "por"]\n' > $(LATE_CONFIG)
+	signoff sim $(LATE_CONFIG) powerup_late --corner tt,ss,ff,ss_cold,ff_hot --samples 0 --out build/signoff/powerup_late
 
 # The datasheet's plots from the last sign-off run (needs matplotlib: pip install matplotlib)
 plots:
