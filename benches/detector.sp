@@ -4,9 +4,9 @@ Rouvel crowbar: current of vdd_det while mem ramps at 1 V/ms to the switching po
 .include lib/synapse.sp
 
 * START OF THE FIRST FRAME
-* It must come after the power-on hold has let go at every corner and sample: the hold now
-* lets go 34 us (tt) to 45 us (ss_cold) after the 10 us supply ramp. The post checks it.
-.param first=80u
+* It must come after the power-on hold has let go at every corner and sample: the hold lets go
+* 14 us (ff) to 20 us (ss_cold) after the 10 us supply ramp (powerup bench). The post checks it.
+.param first=40u
 
 * SOLVER
 * The project's options, with a 0.5 us step limit (in the control section) that resolves the

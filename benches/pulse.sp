@@ -6,7 +6,10 @@ Rouvel output pulse: width at half supply into 100 fF, and spikes per crossing
 
 * SUPPLY AND REFERENCE
 * The supply ramps over 10 us from an uncharged circuit (uic): the nA bias has no reliable DC
-* operating point in ngspice, and reset is released well after the power-on hold has let go.
+* operating point in ngspice, and reset is released 30 us after the ramp, past the slowest release
+* of the power-on hold (about 20 us after the ramp at ss_cold; powerup bench).
+.param release=40u
+.csparam release_c={release}
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vbench vbench 0 1.5
 xiref iref vbench 0 refsink iset=10n
@@ -30,16 +33,17 @@ rtrim3 trim3_src trim3 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
-vrst rst_src 0 pwl(0 0 10u {vdd} 80u {vdd} 80.002u 0)
+vrst rst_src 0 pwl(0 0 10u {vdd} {release} {vdd} {release+2n} 0)
 rrst rst_src rst 1k
 
 * at most 100 ns a step where nothing moves; the edges and the delay ramp set their own steps
-.tran 10n 85u 0 50n uic
+.tran 10n {release+5u} 0 50n uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+echo "release_s $&release_c" > pulse_frames.txt
 wrdata pulse.txt v(spike) v(xneuron.xcore.q) v(xneuron.xcore.hold)
 echo "pulse_runs = 1"
 .endc

@@ -7,7 +7,10 @@ Rouvel supply current: one burst of 12 input pulses per millisecond, after an id
 
 * SUPPLY AND REFERENCE
 * The supply ramps over 10 us from an uncharged circuit (uic): the nA bias has no reliable DC
-* operating point in ngspice, and reset is released well after the power-on hold has let go.
+* operating point in ngspice, and reset is released 30 us after the ramp, past the slowest release
+* of the power-on hold (about 20 us after the ramp at ss_cold; powerup bench).
+.param release=40u
+.csparam release_c={release}
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vbench vbench 0 1.5
 xiref iref vbench 0 refsink iset=10n
@@ -36,7 +39,7 @@ rtrim3 trim3_src trim3 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
-vrst rst_src 0 pwl(0 0 10u {vdd} 80u {vdd} 80.002u 0)
+vrst rst_src 0 pwl(0 0 10u {vdd} {release} {vdd} {release+2n} 0)
 rrst rst_src rst 1k
 
 .tran 10n 2000u 0 200n uic
@@ -45,6 +48,7 @@ rrst rst_src rst 1k
 set wr_singlescale
 set wr_vecnames
 run
+echo "release_s $&release_c" > supply_frames.txt
 let drawn = -i(vsupply) + 10n
 meas tran i_avg_a avg drawn from=1000u to=2000u
 let i_avg_na = i_avg_a * 1e9

@@ -9,23 +9,24 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rouvel import measure  # noqa: E402
 
-RELEASE_S = 80e-6
 BURST_S = 1000e-6
 END_S = 2000e-6
 
 
-def counts(path, vdd):
+def counts(path, vdd, release):
     table = measure.read_table(path, ["time", "v(spike)", "v(xneuron.xcore.hold)"])
     time, spike = table["time"], table["v(spike)"]
-    if measure.sample(time, table["v(xneuron.xcore.hold)"], RELEASE_S) > vdd / 2:
+    if measure.sample(time, table["v(xneuron.xcore.hold)"], release) > vdd / 2:
         raise measure.MeasureError(f"{path}: the power-on hold is still asserted at the release")
-    idle = measure.count_pulses(time, spike, vdd / 2, RELEASE_S, BURST_S)
+    idle = measure.count_pulses(time, spike, vdd / 2, release, BURST_S)
     burst = measure.count_pulses(time, spike, vdd / 2, BURST_S, END_S)
     return idle, burst
 
 
 def main():
-    idle, burst = counts(Path(os.environ["SIGNOFF_DIR"]) / "supply.txt", float(os.environ["SIGNOFF_VDD"]))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    release = measure.read_settings(folder / "supply_frames.txt", ["release_s"])["release_s"]
+    idle, burst = counts(folder / "supply.txt", float(os.environ["SIGNOFF_VDD"]), release)
     print(f"spikes_idle = {idle}")
     print(f"spikes_burst = {burst}")
 

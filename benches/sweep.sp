@@ -5,10 +5,10 @@ Rouvel trim law: charge to fire under a constant 50 nA for all 16 codes, one fra
 .include lib/synapse.sp
 
 * FRAMES
-* After the power-up, code k is tried in frame k: the first release at {release}, then reset high for
-* {reset} at the end of each frame, the code set 0.1 us into it, and the rest of the frame for firing.
+* After the power-up, code k is tried in frame k: the first release at 40 us, then reset high for
+* 0.5 us at the end of each frame, the code set 0.1 us into it, and the rest of the frame for firing.
 * 4 us of firing leaves room for 160 fC at 50 nA, the highest code at ss.
-.param release=80u
+.param release=40u
 .param reset=0.5u
 .param frame=4.5u
 .csparam vsup_c={vdd}
@@ -18,7 +18,8 @@ Rouvel trim law: charge to fire under a constant 50 nA for all 16 codes, one fra
 
 * SUPPLY AND REFERENCE
 * The supply ramps over 10 us from an uncharged circuit (uic): the nA bias has no reliable DC
-* operating point in ngspice, and reset is released after the power-on hold has let go.
+* operating point in ngspice, and reset is released 30 us after the ramp, past the slowest release
+* of the power-on hold (about 20 us after the ramp at ss_cold; powerup bench).
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vbench vbench 0 1.5
 xiref iref vbench 0 refsink iset=10n

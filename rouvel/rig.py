@@ -28,9 +28,10 @@ BITS = 4
 # POWER-UP AND RELEASE
 # Every run starts with a 10 us supply ramp from an uncharged circuit (uic): ngspice finds no
 # reliable DC operating point for the nA bias, and a chip starts so too. A measurement holds reset
-# until after the slowest release of the power-on hold, and checks that it has let go.
+# until 30 us after the ramp, past the slowest release of the power-on hold (about 20 us after the
+# ramp at ss_cold, powerup bench), and checks that it has let go.
 RAMP_S = 10e-6
-RELEASE_S = 80e-6
+RELEASE_S = 40e-6
 
 RTL = ROOT / "rtl" / "trim_sar.sv"
 

@@ -219,6 +219,32 @@ class Tables(unittest.TestCase):
             measure.read_table(CASES / "short_row.txt", ["time", "i(vm1)"])
 
 
+class Settings(unittest.TestCase):
+    def write(self, text):
+        import tempfile
+        folder = tempfile.mkdtemp()
+        path = Path(folder) / "frames.txt"
+        path.write_text(text)
+        return path
+
+    def test_reads_names_and_values(self):
+        settings = measure.read_settings(self.write("release_s 4e-05\nframe_s 4.5e-06\n"), ["release_s", "frame_s"])
+        self.assertEqual(settings, {"release_s": 40e-6, "frame_s": 4.5e-6})
+
+    def test_missing_name_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.read_settings(self.write("release_s 4e-05\n"), ["release_s", "frame_s"])
+
+    def test_garbled_line_fails(self):
+        for text in ("release_s\n", "release_s 4e-05 s\n", "release_s forty\n", "release_s nan\n"):
+            with self.assertRaises(MeasureError, msg=text):
+                measure.read_settings(self.write(text), ["release_s"])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.read_settings(Path("/nonexistent/frames.txt"), ["release_s"])
+
+
 class Search(unittest.TestCase):
     def setUp(self):
         from rouvel import rig

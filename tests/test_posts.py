@@ -39,17 +39,20 @@ def spike_rows(edges, stop, step=1e-9, vdd=1.2, hold_until=0.0):
     return rows
 
 
+PULSE_RELEASE_S = 40e-6
+
+
 class Pulse(unittest.TestCase):
     names = ["time", "v(spike)", "v(xneuron.xcore.q)", "v(xneuron.xcore.hold)"]
 
     def run_case(self, edges, hold_until=0.0):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "pulse.txt"
-            release = pulse_post.RELEASE_S
+            release = PULSE_RELEASE_S
             rows = spike_rows([(rise + release, fall + release) for rise, fall in edges], release + 3e-6,
                               hold_until=hold_until)
             write(path, self.names, [row for row in rows if row[0] >= release - 1e-6 or row[0] == 0])
-            return pulse_post.figures(path, 1.2)
+            return pulse_post.figures(path, 1.2, release)
 
     def test_width_and_one_spike(self):
         width, count, latch = self.run_case([(1e-6, 1.055e-6)])
@@ -64,7 +67,7 @@ class Pulse(unittest.TestCase):
 
     def test_held_at_release_fails(self):
         with self.assertRaises(MeasureError):
-            self.run_case([(1e-6, 1.05e-6)], hold_until=pulse_post.RELEASE_S + 1e-6)
+            self.run_case([(1e-6, 1.05e-6)], hold_until=PULSE_RELEASE_S + 1e-6)
 
 
 class Supply(unittest.TestCase):
@@ -76,7 +79,7 @@ class Supply(unittest.TestCase):
                 rows += [(rise - 1e-9, 0, 0), (rise + 1e-9, 1.2, 0), (rise + 50e-9, 1.2, 0), (rise + 52e-9, 0, 0)]
             rows.append((2000e-6, 0, 0))
             write(path, ["time", "v(spike)", "v(xneuron.xcore.hold)"], rows)
-            self.assertEqual(supply_post.counts(path, 1.2), (1, 2))
+            self.assertEqual(supply_post.counts(path, 1.2, 40e-6), (1, 2))
 
 
 SWEEP_RELEASE_S = 30e-6

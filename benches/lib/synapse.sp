@@ -34,9 +34,10 @@ cline line vss 50f
 iset vsup refc {iset}
 xrefc refc refc ref vss sg13_lv_nmos w=1u l=1u
 xref ref ref vss vss sg13_lv_nmos w=1u l=4u
-* decoupling: the diode nodes of a bench mirror are shared by many sinks
-cdec_refc refc vss 200f
-cdec_ref ref vss 200f
+* decoupling, as the diode nodes of a mirror shared by several sinks carry; more would keep the
+* 10 nA reference from its level for some 10 us after the supply ramp
+cdec_refc refc vss 20f
+cdec_ref ref vss 20f
 .ends sinkref
 
 * Switches and cascode above a sink node low, with the 50 fF of the synapse line.
