@@ -1,12 +1,20 @@
-Synaptic mirror: burst charge after idle, gain, idle error and pin loop step
+Synaptic mirror: burst charge after idle, gain, idle error, pin headroom and pin loop steps
 
 .include lib/synapse.sp
+
+* SOLVER
+* Gear of order 2, so that a ringing pin loop is not damped by the integration
+* itself, with a 5 ns step limit. The fastest ring is that of a pin at 210 nA on
+* one 50 fF line, 8.3 MHz with a Q of 0.5 at ff (AC analysis of the pin's
+* impedance at 0.1 to 210 nA, every corner); the first regulated pins rang at
+* 10.5 MHz. 5 ns is under a twentieth of either period.
+.option method=gear maxord=2
 
 * SUPPLY AND REFERENCES
 vsup vdd 0 {vdd}
 vbench vbench 0 1.5
 xiref_a iref_a vbench 0 refsink iset=10n
-xiref_b iref_b vbench 0 refsink iset=10n
+xiref_c iref_c vbench 0 refsink iset=10n
 
 * BURST: 260 fF membrane with the leak, twelve 50 nA x 200 ns pulses round-robin from 4 us
 xbias_a vdd 0 iref_a vbpc_a vbn_a vbs_a bias
@@ -30,40 +38,74 @@ vpin4 in4 line4 0
 vgate4 gate4_src 0 pwl(0 0 4750n 0 4752n {vdd} 4950n {vdd} 4952n 0 5750n 0 5752n {vdd} 5950n {vdd} 5952n 0 6750n 0 6752n {vdd} 6950n {vdd} 6952n 0)
 rgate4 gate4_src gate4 1k
 
-* HELD MEMBRANE: 50 nA step on pin 1 from 1 us to 3 us, gain and idle sweeps
+* HELD MEMBRANE: pin loop steps in the transient, gain and idle sweeps after it
 * The block has its own supply source here, so that its current can be read.
-vsup_b vdd_b 0 {vdd}
-xbias_b vdd 0 iref_b vbpc_b vbn_b vbs_b bias
-xmirror_b vdd_b 0 in1_b in2_b in3_b in4_b vbpc_b vbn_b vbs_b mem_b syn_mirror
-xsyn1_b line1_b gate1_b vbench 0 synapse iset=50n
-xsyn2_b line2_b gate_off vbench 0 synapse iset=50n
-xsyn3_b line3_b gate_off vbench 0 synapse iset=50n
-xsyn4_b line4_b gate_off vbench 0 synapse iset=50n
-xbig_b line5_b gate5_b vbench 0 synapse iset=200n
-vpin1_b in1_b line1_b 0
-vpin2_b in2_b line2_b 0
-vpin3_b in3_b line3_b 0
-vpin4_b in4_b line4_b 0
-vpin5_b in1_b line5_b 0
-vgate1_b gate1_b_src 0 pwl(0 0 1000n 0 1002n {vdd} 3000n {vdd} 3002n 0)
-rgate1_b gate1_b_src gate1_b 1k
-vgate5_b gate5_b_src 0 0
-rgate5_b gate5_b_src gate5_b 1k
-rgate_off gate_off 0 1k
-vmem_b mem_b 0 0.3
+* The pins take their turns, since each one's edges reach the others through
+* the diode node. The small steps come first: a base sink that is always on and
+* a switched sink of a tenth of it, each pin with two 50 fF lines, 47.5 <-> 52.5
+* nA on in2 and 190 <-> 210 nA on in3. Then in1 steps 0 <-> 50 nA. A pulse
+* leaves the pin lifted, and it drains back through its 0.1 nA standing current
+* for some 60 us at ss, so the run goes on to 88 us.
+vsup_c vdd_c 0 {vdd}
+xbias_c vdd 0 iref_c vbpc_c vbn_c vbs_c bias
+xmirror_c vdd_c 0 in1_c in2_c in3_c in4_c vbpc_c vbn_c vbs_c mem_c syn_mirror
+vmem_c mem_c 0 0.3
+xstep1_c line1_c step1_c vbench 0 synapse iset=50n
+xbig_c line5_c big_c vbench 0 synapse iset=200n
+vpin1_c in1_c line1_c 0
+vpin5_c in1_c line5_c 0
+vstep1_c step1_c_src 0 pwl(0 0 18u 0 18.002u {vdd} 22u {vdd} 22.002u 0)
+rstep1_c step1_c_src step1_c 1k
+vbig_c big_c_src 0 0
+rbig_c big_c_src big_c 1k
+xbase2_c line2_c base_c vbench 0 synapse iset=47.5n
+xstep2_c line2_c step2_c vbench 0 synapse iset=5n
+vpin2_c in2_c line2_c 0
+vstep2_c step2_c_src 0 pwl(0 0 2u 0 2.002u {vdd} 6u {vdd} 6.002u 0)
+rstep2_c step2_c_src step2_c 1k
+xbase3_c line3_c base_c vbench 0 synapse iset=190n
+xstep3_c line3_c step3_c vbench 0 synapse iset=20n
+vpin3_c in3_c line3_c 0
+vstep3_c step3_c_src 0 pwl(0 0 10u 0 10.002u {vdd} 14u {vdd} 14.002u 0)
+rstep3_c step3_c_src step3_c 1k
+xidle4_c line4_c idle_c vbench 0 synapse iset=50n
+vpin4_c in4_c line4_c 0
+vbase_c base_c_src 0 {vdd}
+rbase_c base_c_src base_c 1k
+ridle_c idle_c 0 1k
+
+* IDLE PIN: 0.095 <-> 0.105 nA on in1 of a mirror of its own
+* At 0.1 nA the loop settles over tens of microseconds, and the edges of the
+* other pins would reach it through the shared diode node.
+xiref_d iref_d vbench 0 refsink iset=10n
+xbias_d vdd 0 iref_d vbpc_d vbn_d vbs_d bias
+xmirror_d vdd 0 in1_d in2_d in3_d in4_d vbpc_d vbn_d vbs_d mem_d syn_mirror
+vmem_d mem_d 0 0.3
+xbase1_d in1_d base_d vbench 0 synapse iset=0.095n
+xstep1_d in1_d step1_d vbench 0 synapse iset=0.01n
+vstep1_d step1_d_src 0 pwl(0 0 2u 0 2.002u {vdd} 38u {vdd} 38.002u 0)
+rstep1_d step1_d_src step1_d 1k
+vbase_d base_d_src 0 {vdd}
+rbase_d base_d_src base_d 1k
+xidle2_d in2_d idle_d vbench 0 synapse iset=50n
+xidle3_d in3_d idle_d vbench 0 synapse iset=50n
+xidle4_d in4_d idle_d vbench 0 synapse iset=50n
+ridle_d idle_d 0 1k
 
 * GATE LOADS of the other bias consumers
 xloadp_a vdd iref_a cap_cmim w=5u l=5u
 xloadn_a vbn_a 0 cap_cmim w=4u l=4u
-xloadp_b vdd iref_b cap_cmim w=5u l=5u
-xloadn_b vbn_b 0 cap_cmim w=4u l=4u
+xloadp_c vdd iref_c cap_cmim w=5u l=5u
+xloadn_c vbn_c 0 cap_cmim w=4u l=4u
+xloadp_d vdd iref_d cap_cmim w=5u l=5u
+xloadn_d vbn_d 0 cap_cmim w=4u l=4u
 
 * The membrane starts at 0 V, where a reset leaves it.
 .ic v(mem_a)=0
 .save all @n.xmirror_a.xcascode.nsg13_lv_pmos[ids]
 
 .control
-tran 1n 10u 0 5n
+tran 1n 88u 0 5n
 
 * Membrane charge is taken at the output cascode, so that the block's own
 * capacitance on mem counts as membrane. Sent charge is what the synapse sinks
@@ -95,25 +137,20 @@ echo burst_error_pct = $&burst_error_pct
 echo burst_late_error_pct = $&burst_late_error_pct
 echo pin_drift_mv = $&pin_drift_mv
 
-* Pin loop: overshoot of the pin's recovery after the 50 nA step, in % of its dip
-meas tran pin_0 find v(in1_b) at=0.99u
-meas tran pin_dip min v(in1_b) from=1u to=1.5u
-meas tran t_dip min_at v(in1_b) from=1u to=1.5u
-meas tran pin_final find v(in1_b) at=2.99u
-meas tran pin_peak max v(in1_b) from=t_dip to=2.99u
-meas tran pin_release max v(in1_b) from=3u to=4u
-let pin_overshoot_pct = 100*(pin_peak - pin_final)/(pin_0 - pin_dip)
-let pin_dip_mv = 1e3*(pin_0 - pin_dip)
-let pin_release_mv = 1e3*(pin_release - pin_0)
-echo pin_overshoot_pct = $&pin_overshoot_pct
-echo pin_dip_mv = $&pin_dip_mv
-echo pin_release_mv = $&pin_release_mv
+* Pin loop steps: the post script measures them from this table.
+set wr_singlescale
+set wr_vecnames
+wrdata mirror_steps.txt v(in1_c) v(step1_c) v(in2_c) v(step2_c) v(in3_c) v(step3_c) v(in1_d) v(step1_d)
+
+* The DC sweeps below take the sources' DC values: every sink on the held
+* membrane off but the ones a sweep turns on.
+alter vbase_c dc = 0
 
 * Idle error: what the block adds to its idle inputs (the off synapses leak)
-dc vmem_b 0 0.6 0.02
-let idle_off = i(vmem_b) - i(vpin1_b) - i(vpin2_b) - i(vpin3_b) - i(vpin4_b) - i(vpin5_b)
-let i_raw = i(vmem_b)
-let i_pins_off = i(vpin1_b) + i(vpin5_b)
+dc vmem_c 0 0.6 0.02
+let idle_off = i(vmem_c) - i(vpin1_c) - i(vpin2_c) - i(vpin3_c) - i(vpin4_c) - i(vpin5_c)
+let i_raw = i(vmem_c)
+let i_pins_off = i(vpin1_c) + i(vpin5_c)
 let idle_window = idle_off[5,25]
 let idle_hi = vecmax(idle_window)
 let idle_lo = vecmin(idle_window)
@@ -121,22 +158,22 @@ let idle_error_na = 1e9*idle_hi
 if abs(idle_lo) > abs(idle_hi)
   let idle_error_na = 1e9*idle_lo
 end
-let supply_na = -1e9*i(vsup_b)[15]
+let supply_na = -1e9*i(vsup_c)[15]
 echo idle_error_na = $&idle_error_na
 echo supply_na = $&supply_na
 
 * Gain at 50 nA on pin 1
-alter vgate1_b dc = $&v(vdd)
-dc vmem_b 0 0.6 0.02
-let g50 = (i(vmem_b) - dc1.i_raw)/(i(vpin1_b) + i(vpin5_b) - dc1.i_pins_off)
-let pin_50_v = vecmin(v(in1_b))
+alter vstep1_c dc = $&v(vdd)
+dc vmem_c 0 0.6 0.02
+let g50 = (i(vmem_c) - dc1.i_raw)/(i(vpin1_c) + i(vpin5_c) - dc1.i_pins_off)
+let pin_50_v = vecmin(v(in1_c))
 
 * Gain at 200 nA on pin 1
-alter vgate1_b dc = 0
-alter vgate5_b dc = $&v(vdd)
-dc vmem_b 0 0.6 0.02
-let g200 = (i(vmem_b) - dc1.i_raw)/(i(vpin1_b) + i(vpin5_b) - dc1.i_pins_off)
-let pin_200_v = vecmin(v(in1_b))
+alter vstep1_c dc = 0
+alter vbig_c dc = $&v(vdd)
+dc vmem_c 0 0.6 0.02
+let g200 = (i(vmem_c) - dc1.i_raw)/(i(vpin1_c) + i(vpin5_c) - dc1.i_pins_off)
+let pin_200_v = vecmin(v(in1_c))
 let gain_min = vecmin(dc2.g50)
 let gain_max = vecmax(dc2.g50)
 if vecmin(g200) < gain_min
