@@ -7,8 +7,10 @@ Synaptic mirror: burst charge after idle, gain, idle error, pin headroom and pin
 * itself, with a 5 ns step limit. The fastest ring is that of a pin at 210 nA on
 * one 50 fF line, 8.3 MHz with a Q of 0.5 at ff (AC analysis of the pin's
 * impedance at 0.1 to 210 nA, every corner); the first regulated pins rang at
-* 10.5 MHz. 5 ns is under a twentieth of either period.
-.option method=gear maxord=2
+* 10.5 MHz. 5 ns is under a twentieth of either period. The relative tolerance
+* stays at 1e-4, ten times the project's: a small step moves the pin by 12 to
+* 80 mV, and 1e-3 of the pin's level would be a tenth of the overshoot allowed.
+.option method=gear maxord=2 reltol=1e-4
 
 * SUPPLY AND REFERENCES
 vsup vdd 0 {vdd}

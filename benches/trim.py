@@ -15,7 +15,10 @@ STOP_AFTER_RELEASE_S = 7e-6
 def main():
     point = spice.Point()
     logic = spice.build_sar(point.folder)
+    # The charge before trim binds no row: it is reported at 27 C and 1.2 V at each process corner
+    # (q_fire_before_trim), and no row reads it in a mismatch sample, so those runs leave it out.
     nominal = abs(point.vdd - rig.SEARCH_VDD) < 1e-6 and abs(point.temp - rig.SEARCH_TEMP) < 1e-6
+    report_untrimmed = nominal and not point.sample
 
     spice.run(point.folder, rig.search_deck(point, logic), "search")
     code = rig.read_search(point.folder / "search.txt")
@@ -29,7 +32,7 @@ def main():
                                      "charge to fire on the code found", vsup=point.vdd, **rig.code_values(code)),
               "trimmed")
     spice.figure("q_fire_fc", charge(point.folder / "trimmed.txt", point.vdd, code))
-    if nominal:
+    if report_untrimmed:
         spice.run(point.folder, rig.deck(point, [rig.CONSTANT_INPUT, rig.BENCH_CODE],
                                          rig.measure_control(point.temp, stop, "untrimmed", rig.SEARCH_VDD),
                                          "charge to fire before trim", **rig.code_values(rig.START_CODE)),

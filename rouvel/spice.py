@@ -34,6 +34,8 @@ class Point:
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
         self.corner = environ.get("SIGNOFF_CORNER", "")
+        # signoff gives a mismatch sample its seed and leaves SIGNOFF_SEED empty at a corner
+        self.sample = environ.get("SIGNOFF_SEED", "")
 
 
 def build_sar(folder):

@@ -1,36 +1,67 @@
-# Simulator: stops and a silent latch flip at the regenerative snaps
+# Simulator: stops at the regenerative snaps
 
 ## Failure
-Runs of the whole neuron stopped with "Timestep too small" at random-looking moments: in the
-trim search at 42.1 us (gear), 69.2 us and 88.4 us (trap), in the sweep at 88.5 us (backward
-Euler), in the power-up at the release of the hold (gear, ss_cold and ff_hot). Which runs stopped
-changed with any small change of the options: abstol, vntol, rshunt, a maximum step, the order
-of the method. Worse, one pulse run at tt under gear (order 2, 5 ns maximum step) finished without
-an error but with a wrong result: the delay's hold latch flipped in one step while q had risen
-only 80 mV, mem was reset and no spike came out. The same deck fired normally under backward
-Euler or with a 1 ns maximum step.
+Runs of the whole neuron stop with "Timestep too small ... trouble with node xiref.refc" at
+random-looking moments. In the first cut's clean-clone sign-off the stops voided one trim
+mismatch sample, one supply-and-temperature point, most detector runs and two pulse samples;
+after the bench rework the sweep deck at tt lost 6 of 30 mismatch samples at reltol 1e-4 and 9
+of 31 runs at reltol 1e-3 (`signoff sim signoff/neuron.toml sweep --corner tt --samples 30`,
+schematic). An earlier fault of the same kind was silent: under gear of order 2 with a 5 ns step
+the delay's hold latch flipped in one step while q had risen only 80 mV.
 
-## Cause
-Every stop lay on a regenerative transition: the delay's sense node snapping through the NAND
-that reads it, the power-on hold's lock, the latch setting. Those loops close through nodes of
-0.3-0.5 fF (the estimated wire loads of the first cut, plus the junctions of 0.15-0.3 um
-devices), so at the snap they slew at tens of V/ns while the kit's PSP devices add their own
-internal nodes. The step control either collapsed to 1e-20 s or, with order 2 and a long step,
-accepted a solution on the wrong side of the bistable.
+## What the stops are
+- Every stop lies on a regenerative transition entered from a slow creep: the latch setting as
+  det2 rises, the end of the pulse (the delay's trip inverter and its hold latch), and the
+  delay's release (sense, charged from 6 nA, reaching the NAND that reads it, whose output turns
+  on the snap device). The 10 stops of the sweep's 30 samples at a 10 ns maximum step split 4, 3
+  and 3 over the three.
+- The step before the stop is accepted at the deck's maximum step (20 ns), with relb only
+  starting to fall (1.2 V to 1.0 V over the last 300 ns, sense at 0.52 V). The next step's
+  Newton iteration does not converge, and every retry down to 2.5e-20 s fails.
+- The node named is only the first one that fails the convergence test: ngspice's debug output
+  gives its value as NaN, and the reference sink's nodes come first in every deck. The kit's MOS are PSP models compiled to OSDI, and ngspice 45 evaluates an
+  OSDI device at the last Newton iterate (its `prev_solve`), where its own devices start a
+  retried step from a prediction held in their states. After a failed step nothing resets that
+  iterate, so once an iteration has run off to NaN every smaller step starts from NaN. ngspice 45
+  also runs at least 100 iterations a step whatever `itl4` says: the trajectory and the stop were
+  the same at itl4 = 3, 5, 10 and 50.
+- Evaluating every device at the last accepted state gives finite values: the NaN comes from
+  the iteration, not from a bias that the model cannot take.
 
-## Fix
-Every node carries at least 1 fF (`cshunt=1e-15` in the project's options, besides the explicit
-wire loads, which every internal node of the delay, the hold, the latch and the core's logic now
-has at 1 fF or more), as a drawn node has in wire, vias and junctions. Integration is backward
-Euler (`method=gear maxord=1`), which cannot overshoot across a bistable, with reltol 1e-4, abstol
-1e-15, vntol 1e-6 and a 1 TOhm rshunt on every node (at most 1.2 pA a node), which keeps the nA
-bias solvable from a ramped supply. With these the decks above ran through, but a stop still came
-now and then: one trim search in eight mismatch samples at tt stopped at 119.4 us. So every bench
-runs through `rouvel/spice.py`, which makes a run that stops on "timestep too small" again with
-reltol 5e-5 and then 2e-5 (a different step history, and only more accuracy) and keeps every
-attempt's deck and log; any other error, or a stop in the last attempt, voids the figure.
+## What was tried, each on the same stopped run (sweep deck, tt, sample 1, reltol 1e-3)
+| change | result |
+|---|---|
+| maximum step 5 ns | this stop passed; the run took 2.4 times as long |
+| maximum step 10 ns (30 samples) | 10 of 25 runs still stopped |
+| trtol 3 | stopped earlier, at the latch setting 46.92 us |
+| itl4 3, 5, 50 | no change at all (see above) |
+| pivtol 1e-10, 1e-9, 1e-8 | no change at all |
+| a 5 or 10 fF MIM from relb to sense | this stop passed; the run stopped later at another release (5 fF) or a pulse end (10 fF) |
+| 5 fF MIMs across the three loops (q-qb, r-rn, relb-sense; 30 samples) | 7 of 17 runs stopped, at all three kinds of transition |
 
-Two traps met on the way: under backward Euler, ngspice 45 aborts ("free(): invalid pointer") on
-`reset` in a deck with XSPICE devices, so the trim and main benches run the search and the
-measurement as separate runs of the same netlist (the same seed gives the same mismatch sample);
-and gear of order 2 with a 5 ns step gave the silent latch flip above.
+Earlier attempts, at reltol 1e-4: gear of order 2 and trap (more stops, and the silent flip),
+gmin, abstol, vntol, KLU, a 1 ns maximum step, 5 fF more on the snap nodes, a weaker snap
+device, no snap device (the creep through the NAND stopped more often, at power-up too), an ideal
+reference sink. None removed the stops. Every node already carries at least 1 fF
+(`cshunt=1e-15` besides the wire loads), which did remove the stops of the first cut's sub-fF
+nodes.
+
+## Where it stands
+Open. The runs are deterministic for a given deck, so a stopped run stops again; the sign-off
+voids its figure, and the rows whose runs stop stand on the pending list with that reason. The
+project runs no retry. Each stop is about 1 % to 2 % of the snaps, so the benches with the most
+firings lose the most runs (the sweep, with some 30 snaps a run). What has not been tried: a
+circuit whose snaps are entered from a fast edge rather than a nA creep (the latch set from a
+detector with a sharper output, the delay's release from a comparator with its own current), and
+a step limit that is short only around the snaps.
+
+## Settings
+Backward Euler (`method=gear maxord=1`), which cannot overshoot across a bistable; reltol 1e-3,
+abstol 1e-15, vntol 1e-6 and a 1 TOhm rshunt on every node (at most 1.2 pA a node), which keeps
+the nA bias solvable from a ramped supply. reltol 1e-3 halves the run time against 1e-4 (the
+search deck to 46 us took 26 s against 53 s at tt; the spike came 4.4 ns earlier, 0.2 fC at
+50 nA). The mirror and leak benches keep 1e-4 in their own decks.
+
+Under backward Euler, ngspice 45 aborts ("free(): invalid pointer") on `reset` in a deck with
+XSPICE devices, so the trim and main benches run the search and the measurement as separate
+runs of the same netlist (the same seed gives the same mismatch sample).
