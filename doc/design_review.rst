@@ -113,18 +113,19 @@ without simulation, raised five more (V1 to V5).
      - A trim search started while the power-on hold still holds mem sees no spike in its
        early frames, keeps every bit and ends near 1111 with done high, some 30 % low.
      - serious
-     - The search waits 100 clocks after rst_n before its first frame and holds the membrane
-       while it waits (``rtl/trim_sar.sv``); the slowest hold lets go about 66 us after the
-       start of the supply ramp (ss_cold). Every trim run begins with the supply ramp and asserts start
-       2 us into it.
+     - The search waits 40 clocks after rst_n before its first frame and holds the membrane
+       while it waits (``rtl/trim_sar.sv``); with the faster bias start-up the hold lets go
+       14-20 us after the ramp (powerup bench), and at most some 35 us after its start in the
+       trim bench's search, whose reference first charges its own decoupling. Every trim run
+       begins with the supply ramp and asserts start 2 us into it.
      - trim bench at every corner and sample (search_after_hold, q_fire_trimmed)
    * - S4
      - The power-up rows stop 5 us after the ramp, while the hold still holds, so a spike at
        the release of the hold cannot be seen.
      - serious
-     - The powerup bench runs to 150 us, past the slowest release (about 56 us after the
+     - The powerup bench runs to 60 us, past the slowest release (about 20 us after the
        ramp at ss_cold); out_peak_v covers the whole run, and the membrane is checked again
-       from 100 to 150 us. The case held: at ss_cold the hold let go while the input pins
+       from 35 to 60 us. The case held: at ss_cold the hold let go while the input pins
        were still charging through the mirror, and the neuron fired (first mirror; see the
        power-up note in ``doc/notes``). The rebuilt mirror charges its pins before the release.
      - powerup bench at every corner (powerup_no_pulse, powerup_membrane,

@@ -40,8 +40,10 @@ def trim_law(run, out):
 
 
 def pulse(run, out):
-    table = measure.read_table(run / "pulse" / "tt" / "pulse.txt", ["time", "v(spike)"])
-    rise = measure.crossing(table["time"], table["v(spike)"], 0.6, "rise", after=sweep_post.RELEASE_S)
+    folder = run / "pulse" / "tt"
+    release = measure.read_settings(folder / "pulse_frames.txt", ["release_s"])["release_s"]
+    table = measure.read_table(folder / "pulse.txt", ["time", "v(spike)"])
+    rise = measure.crossing(table["time"], table["v(spike)"], 0.6, "rise", after=release)
     points = [(t, v) for t, v in zip(table["time"], table["v(spike)"]) if rise - 20e-9 <= t <= rise + 100e-9]
     figure, axes = plt.subplots(figsize=(5, 2.6), dpi=100)
     axes.plot([(t - rise) * 1e9 for t, _ in points], [v for _, v in points])

@@ -88,9 +88,17 @@ The two plots are drawn by `doc/plots.py` from the records of that run.
 ## Power-up
 
 After the supply and iref come up, the power-on hold keeps the membrane at 0 and the latch
-cleared until the bias lines have settled: 14 to 56 us after the end of a 10 us supply ramp over
-the corners (powerup bench). No pulse appears during the ramp or at the release. Without iref the
-hold stays asserted.
+cleared until the bias lines have settled: 13.7 (ff) to 19.8 us (ss_cold) after the end of a
+10 us supply ramp (powerup bench, schematic, one run a corner, recorded in the hold-release note
+in `doc/notes`). A start-up boost in the bias block charges vbn and vbs within a few us of the
+ramp and then disarms itself. No pulse appears during the ramp or at the release.
+
+If iref comes late, the hold waits for it: with iref brought 40 us after the ramp the hold let go
+23 to 31 us after iref at tt, ss, ff and ss_cold (`make powerup-late`, outside CI). At ff_hot it
+let go 1.6 us before iref arrived, because the bench's own reference sink, switched off, still
+leaked some 3.5 nA out of the pin and the neuron ran on that. The hold cannot tell such a leak
+from a weak reference: a system whose reference comes late should keep the trim search's `rst_n`
+low until it is on.
 
 ## Trim procedure
 
@@ -99,11 +107,11 @@ hold stays asserted.
 2. Draw the calibration current I_cal = 48.75 nA out of in1 (Q_cal = 97.5 fC in 2 us) and keep
    in2..in4 idle, at 27 C and 1.2 V.
 3. Assert `start` (a rising edge; it may come at any time after `rst_n`). The search holds the
-   membrane and waits 100 clocks from the release of `rst_n`, longer than the slowest power-on
-   hold, then runs four frames of five clocks, MSB first: the membrane is released on the frame's
+   membrane and waits 40 clocks from the release of `rst_n`, longer than the slowest power-on
+   hold when `rst_n` is released with the supply, then runs four frames of five clocks, MSB first: the membrane is released on the frame's
    second clock, the firing flag is sampled 2 us later, and a bit that fired is cleared at the
    next frame.
-4. `done` rises about 122 us after `rst_n`; `trim[3:0]` then holds the code, which lands the
+4. `done` rises about 63 us after `rst_n`; `trim[3:0]` then holds the code, which lands the
    charge to fire in (Q_cal, Q_cal + one step].
 5. Stop I_cal. The code is kept by the search's outputs, or stored by the system and driven on
    trim3..trim0.
