@@ -9,13 +9,14 @@ Rouvel crowbar: current of vdd_det while mem ramps at 1 V/ms to the switching po
 .param first=40u
 
 * SOLVER
-* The project's options, with a 0.5 us step limit (in the control section) that resolves the
-* current's 1 us averages on the quiet ramps. The kit's MOS run as OSDI devices, which have no
-* predictor: after a Newton failure ngspice restarts the shorter step from the failed iterate,
-* and every later attempt fails too ("timestep too small", naming the first free node,
-* xiref.refc). Such failures come inside the latch and delay snaps, in about one snap in a
-* hundred (note "Detector bench: solver stops and the behavioural sequencer"), and void
-* the run.
+* The project's options with reltol 1e-4 in place of 1e-3, and a 0.5 us step limit (in the
+* control section) that resolves the current's 1 us averages on the quiet ramps. The kit's MOS
+* run as OSDI devices with no limiting of Newton's iterates: at a snap an iterate can run off to
+* NaN, and ngspice then restarts every shorter step from it ("timestep too small", naming the
+* first node, xiref.refc; note "Simulator: stops at the regenerative snaps"). At reltol 1e-3 this
+* deck stopped at 4 of the 5 corners and in 19 of 30 samples (sign-off run, schematic); at 1e-4
+* in about one sample of 30 (note "Detector bench: solver stops and the behavioural sequencer").
+.option reltol=1e-4
 
 * CODES
 * allcodes=1 tries all 16 codes, some four minutes a run at tt. The current varies by under

@@ -36,7 +36,10 @@ rtrim0 trim0 0 1k
 vrst rst_src 0 pwl(0 0 10u {vdd} {release} {vdd} {release+2n} 0)
 rrst rst_src rst 1k
 
-* at most 100 ns a step where nothing moves; the edges and the delay ramp set their own steps
+* SOLVER: the project's options with reltol 1e-4 in place of 1e-3, and at most 50 ns a step where
+* nothing moves; the edges and the delay ramp set their own steps. At reltol 1e-3 two of 30
+* samples stopped at a snap (note "Simulator: stops at the regenerative snaps").
+.option reltol=1e-4
 .tran 10n {release+5u} 0 50n uic
 
 .control

@@ -76,16 +76,22 @@ vm3 in3 line3 0
 vm4 in4 line4 0
 """
 
-# The calibration current on in1 during the search; the other inputs idle.
-SEARCH_INPUTS = """* INPUTS: calibration current on in1 from the start
-xsyn1 line1 gate1 vbench 0 calsink iset={iin1}
-xsyn2 line2 gate0 vbench 0 synapse iset={itest}
-xsyn3 line3 gate0 vbench 0 synapse iset={itest}
-xsyn4 line4 gate0 vbench 0 synapse iset={itest}
-vgate1 gate1_src 0 pwl(0 0 {ramp} {vsup})
+
+def constant_input(current):
+    """A constant current on in1 from the exact source, named by its rig parameter; the other inputs idle."""
+    return f"""* INPUTS: {{{current}}} on in1 from the start
+xsyn1 line1 gate1 vbench 0 calsink iset={{{current}}}
+xsyn2 line2 gate0 vbench 0 synapse iset={{itest}}
+xsyn3 line3 gate0 vbench 0 synapse iset={{itest}}
+xsyn4 line4 gate0 vbench 0 synapse iset={{itest}}
+vgate1 gate1_src 0 pwl(0 0 {{ramp}} {{vsup}})
 rgate1 gate1_src gate1 1k
 rgate0 gate0 0 1k
 """
+
+
+# The calibration current on in1 during the search.
+SEARCH_INPUTS = constant_input("iin1")
 
 SEARCH_LOGIC = """* TRIM SEARCH: the RTL synthesised to XSPICE gates, clocked at 1 MHz
 vclk clk_src 0 pulse(0 {vsup} 0.5u 2n 2n 498n 1u)
@@ -118,16 +124,8 @@ rtrim0 trim0_src trim0 1k
 rrst rst_src rst 1k
 """
 
-# A constant 50 nA on in1 from the exact source, the other inputs idle.
-CONSTANT_INPUT = """* INPUTS: 50 nA on in1 from the start
-xsyn1 line1 gate1 vbench 0 calsink iset={itest}
-xsyn2 line2 gate0 vbench 0 synapse iset={itest}
-xsyn3 line3 gate0 vbench 0 synapse iset={itest}
-xsyn4 line4 gate0 vbench 0 synapse iset={itest}
-vgate1 gate1_src 0 pwl(0 0 {ramp} {vsup})
-rgate1 gate1_src gate1 1k
-rgate0 gate0 0 1k
-"""
+# A constant 50 nA on in1 for the measurements.
+CONSTANT_INPUT = constant_input("itest")
 
 # 50 nA, 200 ns pulses round-robin over the four synapses, each input one pulse per microsecond.
 PULSED_INPUTS = """* INPUTS: 50 nA x 200 ns pulses round-robin from {first}
