@@ -60,7 +60,11 @@ Backward Euler (`method=gear maxord=1`), which cannot overshoot across a bistabl
 abstol 1e-15, vntol 1e-6 and a 1 TOhm rshunt on every node (at most 1.2 pA a node), which keeps
 the nA bias solvable from a ramped supply. reltol 1e-3 halves the run time against 1e-4 (the
 search deck to 46 us took 26 s against 53 s at tt; the spike came 4.4 ns earlier, 0.2 fC at
-50 nA). The mirror and leak benches keep 1e-4 in their own decks.
+50 nA; the sign-off's charge rows moved by under 0.5 fC against the run at 1e-4). Four decks keep
+1e-4 in their own options: the mirror (a small step moves the pin by 12-80 mV), the leak, the
+detector (at 1e-3 it stopped at 4 of 5 corners and in 19 of 30 samples, at 1e-4 in 2 of 35
+runs) and the pulse deck: at 1e-3 the pulse at ff_hot read 38.2 ns, against 49.5, 49.4 and
+49.0 ns at 3e-4, 1e-4 and 1e-5 (one run each, schematic), and two of 30 samples stopped.
 
 Under backward Euler, ngspice 45 aborts ("free(): invalid pointer") on `reset` in a deck with
 XSPICE devices, so the trim and main benches run the search and the measurement as separate
