@@ -25,7 +25,12 @@ VDD = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
 def trim_law(run, out):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner, style in (("tt", "o-"), ("ss", "s-"), ("ff", "^-")):
-        law = sweep_post.charges(run / "sweep" / corner, VDD[corner])
+        try:
+            law = sweep_post.charges(run / "sweep" / corner, VDD[corner])
+        except measure.MeasureError:
+            # a run that ngspice stopped has no law; the plot says so rather than leave it out silently
+            axes.plot([], [], style, markersize=3, label=f"{corner}: run stopped, no law")
+            continue
         axes.plot(range(16), law, style, markersize=3, label=f"{corner}, {VDD[corner]:g} V")
     axes.axhspan(95, 105, color="0.85", label="100 fC +-5 %")
     axes.axhline(97.5, color="0.4", linestyle=":", linewidth=1, label="Q_cal 97.5 fC")
