@@ -72,3 +72,53 @@ every edge at tt and ff_hot, and a burst error of -1.9 % at tt and -3.1 % at ff_
 (scratch decks as in the mirror bench, schematic). Each nA of keeper current raises
 the idle pin above its level during pulses, and the burst is measured 100 ns after it
 ends, while the lines have not yet come back.
+
+## Idle ring: a damper on drive
+
+The mirror bench before this change (five corners, schematic) read for the turn-on of
+the 0.095 to 0.105 nA step 9.9 % at tt, 10.4 % at ss, 12.7 % at ff, 0.0 % at ss_cold
+and 19.1 % at ff_hot (4.4 % on its release), with burst errors of -0.22, -0.61, -0.57,
++0.48 and -1.62 %. At ff_hot the leaky synapse sinks carry the idle pin at 1.8 nA, so
+its pass device is seven times stronger than at tt and the ring is fastest there. Four
+designs were tried, the first three in the mirror bench's own decks at tt and ff_hot
+(schematic):
+
+| design | idle step, tt / ff_hot | worst other edge | burst error, tt / ff_hot | |
+|---|---|---|---|---|
+| keeper 12u x 2u (1.7 nA idle at ff_hot) | 0.3 / 3.4 % | 0.2 % | -3.8 / -5.7 % | missed |
+| 4 nA source into drive, pull-up at 1-2 nA, 48 fF on lower, 2u pass device | 7.2 / 0.0 % | 10.4 % (50 nA small step, ff_hot) | -1.8 / -3.4 % | missed |
+| damper 6u x 2u on 200 fF, keeper as before | 0.4 / 0.2 % | 0.9 % | -1.8 / -3.3 % | missed |
+| damper 4u x 2u on 96 fF, keeper 1.5u, 96 fF on upper | 0.3 / 5.1 % | 6.2 % (50 nA release, ss_cold) | -0.07 / -1.38 % | met |
+
+- A stronger keeper damps every corner, but each nA it gives idle is taken from the
+  pull-up, so the idle pin rests higher than during a pulse and every pulsed line is
+  still low 100 ns after the burst.
+- A current source into drive leaves the pull-down's MIM a derivative path (a zero
+  against the pull-up's integrator) and damps the idle loop with no keeper, but the
+  weaker pull-up slows the start of each pulse: pins ended their pulses 100 mV low
+  against 60 mV, and the 50 nA loop, with the pull-down's full gm above lower's corner,
+  rang.
+- The damper is an NMOS from drive to a MIM, gated on keep: a conductance of some
+  20 nS at the idle drive level that takes no current in the steady state, so it moves
+  no level. In weak inversion it saturates at its forward current once drive moves a
+  few U_T, and while drive is up after each pulse it draws that current into its MIM:
+  the larger damper left the pulsed lines 12-22 mV low for microseconds.
+- The kept design shares the loss between a smaller damper and a keeper halved to
+  0.13-0.27 nA idle. A 1u keeper let the pin undershoot by 10.4 % after the release of a
+  50 nA step at ss_cold; 1.5u holds it at 6.2 %. The 96 fF MIM on upper lets the pull-up
+  draw more at the start of a pulse (upper sagged some 30 mV on 24 fF) and gains about
+  0.3 % of burst error at ff_hot.
+
+Kept design, `signoff sim` of the mirror bench at the five corners (schematic):
+
+| corner  | pin overshoot (worst edge)   | burst error | gain error | idle error | pin at 200 nA | block supply |
+|---------|------------------------------|-------------|------------|------------|---------------|--------------|
+| tt      | 5.9 % (small step at 50 nA)  | -0.07 %     | 0.46 %     | 0.025 nA   | 0.60 V        | 29.1 nA      |
+| ss      | 3.7 % (50 nA release)        | -0.49 %     | 0.45 %     | 0.035 nA   | 0.47 V        | 28.1 nA      |
+| ff      | 3.1 % (small step at 50 nA)  | -0.49 %     | 0.46 %     | 0.024 nA   | 0.75 V        | 30.6 nA      |
+| ss_cold | 6.2 % (50 nA release)        | +0.68 %     | 0.38 %     | 0.017 nA   | 0.36 V        | 25.8 nA      |
+| ff_hot  | 5.1 % (idle step, turn-on)   | -1.38 %     | 0.64 %     | 0.077 nA   | 0.85 V        | 37.3 nA      |
+
+The idle step's turn-on now reads 0.3, 0.1, 0.9, 1.2 and 5.1 % at tt, ss, ff, ss_cold and
+ff_hot. The block's supply is unchanged (29.1 nA at tt), since the damper carries no
+steady current; the four dampers and the larger upper MIMs add some 450 um2 of MIM.
