@@ -122,3 +122,9 @@ Kept design, `signoff sim` of the mirror bench at the five corners (schematic):
 The idle step's turn-on now reads 0.3, 0.1, 0.9, 1.2 and 5.1 % at tt, ss, ff, ss_cold and
 ff_hot. The block's supply is unchanged (29.1 nA at tt), since the damper carries no
 steady current; the four dampers and the larger upper MIMs add some 450 um2 of MIM.
+
+In 30 mismatch samples at tt (`signoff sim` of the mirror bench, schematic) the worst
+pin overshoot is 8.2 % (small step at 50 nA), the pin at 200 nA at least 0.59 V, the
+idle error -0.086 to +0.103 nA, the gain error -15.9 to +14.1 % and the burst error
+-12.2 to +12.9 %. The gain and burst spreads are the mirror pair's, which the trim
+takes out through the same mirror; no row binds the mirror bench in mismatch.
