@@ -8,7 +8,7 @@ xshift vdd vdd upper vss sg13_lv_nmos w=1u l=2u         $ 1u x 2u: low gate volt
 xpullup drive in upper vdd sg13_lv_pmos w=0.3u l=3u     $ long and narrow: sets the pin level at the tail current
 xpulldown drive in lower vss sg13_lv_nmos w=2u l=0.5u   $ wide: small gate voltage, drain headroom above lower
 xtail lower vbn vss vss sg13_lv_nmos w=1.5u l=30u ng=5  $ five leak fingers, 5 nA, of which the keeper gives some
-xcapupper vdd upper cap_cmim w=8u l=8u                  $ 96 fF: the pull-up draws tens of nA while a pulse starts; 24 fF let upper sag some 30 mV
+xcapupper vdd upper cap_cmim w=4u l=4u                  $ 24 fF: the pull-up can draw tens of nA while a pulse starts
 * Small on purpose: a 24 fF MIM here let the pull-down add its full gm at the
 * loop's crossover, and the loop rang with a Q near 1 at 50 nA.
 xcaplower lower vss cap_cmim w=2u l=2u                  $ 6 fF
@@ -21,29 +21,13 @@ xpass sum drive in vss sg13_lv_nmos w=1u l=0.3u         $ carries 200 nA within 
 xcapdrive drive vss cap_cmim w=1.83u l=1.83u            $ 5 fF
 
 * KEEPER
-* Idle, the loop is an integrator with a 3 nS pass device, and it wound drive
-* down while a pin lifted by a pulse drained back, so the pin undershot some
-* 20 us later. The keeper feeds drive when it falls below its idle level (keep
-* less one gate voltage, set by the reference below) and holds drive while the
-* pin drains. At 50 nA drive is 0.2 V higher and the keeper is off. It is not
-* the damper: every nA it gives idle is taken from the pull-up, which lifts
-* the idle pin above its level during pulses and leaves the lines low after a
-* burst (1.7 nA of keeper idle at ff_hot gave a burst error of -5.7 %).
-xkeeper vdd keep drive vss sg13_lv_nmos w=1.5u l=2u     $ 0.13-0.27 nA idle; 1u let the pin undershoot 10 % after a pulse at ss_cold
-
-* DAMPER
-* Idle, the loop is two integrators (drive, and the pin line on a 3-50 nS pass
-* device) and rang after a synapse switched, 10-19 % at tt, ss, ff and ff_hot.
-* The damper is a conductance from drive to a MIM: an NMOS in weak inversion
-* at Vds = 0, gated on keep like the keeper, so that it conducts about as a
-* keeper does idle (about 0.6 nA forward at tt, scaled from the keeper's
-* 0.21 nA, so some 20 nS). Above g/C (0.2 Mrad/s) drive sees a loss, which
-* damps the idle loop; the MIM takes no current in the steady state, so the
-* idle pin keeps its level. While drive is up for a pulse the damper is
-* saturated and draws its forward current from drive into the MIM, which is
-* what a larger damper costs in burst charge.
-xdamper drive keep damp vss sg13_lv_nmos w=4u l=2u      $ 4u x 2u: 6u rang 9 % at tt, 2u left 16 % at ff_hot
-xcapdamp damp vss cap_cmim w=8u l=8u                    $ 96 fF: g/C under the idle ring (about 1-3 Mrad/s, tt to ff_hot)
+* Idle, the loop is an integrator with a 3 nS pass device: it rang after a
+* synapse switched, and it wound drive down while a pin lifted by a pulse
+* drained back, so the pin undershot some 20 us later. The keeper feeds drive
+* when it falls below its idle level (keep less one gate voltage, set by the
+* reference below), which makes the idle loop lossy and holds drive while the
+* pin drains. At 50 nA drive is 0.2 V higher and the keeper is off.
+xkeeper vdd keep drive vss sg13_lv_nmos w=3u l=2u       $ 0.65 nA idle at tt, 0.4-1.2 nA over the corners
 
 * STANDING SINK
 * 0.1 nA keeps the pass device on while idle. It flows through the mirror, so
@@ -66,7 +50,6 @@ xstand10 standing10 vbs vss vss sg13_lv_nmos w=0.3u l=30u
 xwdrive drive vss cparasitic c=1f
 xwupper upper vss cparasitic c=1f
 xwlower lower vss cparasitic c=1f
-xwdamp damp vss cparasitic c=1f
 xwstand1 standing1 vss cparasitic c=1f
 xwstand2 standing2 vss cparasitic c=1f
 xwstand3 standing3 vss cparasitic c=1f
@@ -99,14 +82,13 @@ xpin4 vdd vss in4 sum vbn vbs keep syn_pin
 * KEEPER REFERENCE
 * A copy of an idle pin: shift, pull-up and tail as in a pin, its pass device a
 * diode at seven times the width carrying seven times the standing current, so
-* that it sits at the pass device's idle gate voltage, and a 3u x 2u diode on
-* top. keep is then one gate voltage of that diode above the idle drive level at
-* every corner, and it gates both the keeper and the damper. The current comes
-* from one finger of the standing line's unit.
+* that it sits at the pass device's idle gate voltage, and a diode of the keeper's size on
+* top. keep is then one keeper gate voltage above the idle drive level at every
+* corner. The current comes from one finger of the standing line's unit.
 xkref keepsrc keepsrc vdd vdd sg13_lv_pmos w=1u l=4u     $ 1 nA
 xksink keepsrc vbs vss vss sg13_lv_nmos w=0.3u l=30u
 xksource keep keepsrc vdd vdd sg13_lv_pmos w=0.7u l=4u   $ 0.7 nA into the stack
-xrkeep keep keep rdrive vss sg13_lv_nmos w=3u l=2u       $ twice the keeper, three quarters of the damper
+xrkeep keep keep rdrive vss sg13_lv_nmos w=3u l=2u       $ as the keeper
 xrpass rdrive rdrive rpin vss sg13_lv_nmos w=7u l=0.3u   $ 7 x the pass device: 0.7 nA at its 0.1 nA gate voltage
 xrpullup rpin rpin rupper vdd sg13_lv_pmos w=0.3u l=3u   $ as the pull-up, 4.3 nA as in an idle pin
 xrshift vdd vdd rupper vss sg13_lv_nmos w=1u l=2u        $ as the shift

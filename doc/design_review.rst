@@ -138,8 +138,9 @@ without simulation, raised five more (V1 to V5).
      - Each pin's push-pull drive sees the pass device's gate and its own MIMs. The stability
        row is now the locked row pin_loop_stability (see V2). The idle loop rang 10-19 % after
        a small step at tt, ss, ff and ff_hot; a damper on each drive (an NMOS on keep into a
-       96 fF MIM) brought every edge under 6.2 % at the five corners (pin-loop note). No outside
-       reviewer has read the loop yet.
+       96 fF MIM) brought every edge under 6.2 % at the five corners (pin-loop note), but it is
+       not in the cell yet: with it ngspice aborted at the start of most trim search runs
+       (pending row). No outside reviewer has read the loop yet.
      - mirror bench at every corner (pin_loop_stability, mirror_burst_error,
        mirror_gain_error, mirror_idle_error, mirror_pin_headroom)
    * - V1

@@ -69,3 +69,12 @@ runs) and the pulse deck: at 1e-3 the pulse at ff_hot read 38.2 ns, against 49.5
 Under backward Euler, ngspice 45 aborts ("free(): invalid pointer") on `reset` in a deck with
 XSPICE devices, so the trim and main benches run the search and the measurement as separate
 runs of the same netlist (the same seed gives the same mismatch sample).
+
+## A heap corruption in the search decks
+ngspice 45 also aborts ("corrupted size vs. prev_size", exit -6) within a second of starting some
+decks that hold the trim search's XSPICE gates. Valgrind shows writes just past the end of a block
+allocated at set-up whenever XSPICE devices are in the deck, and none without them; whether the
+write is fatal depends on the memory layout, so a change of the netlist, of a path or of the stop
+time can make it appear (the search deck at tt, sample 1, aborted with a stop of 63.05, 63.1,
+63.2 or 100 us and ran with 63, 64, 66, 70 or 80 us). The damped mirror made 46 of 72 search runs
+abort and waits for that reason (pending row of pin_loop_stability).

@@ -128,3 +128,13 @@ pin overshoot is 8.2 % (small step at 50 nA), the pin at 200 nA at least 0.59 V,
 idle error -0.086 to +0.103 nA, the gain error -15.9 to +14.1 % and the burst error
 -12.2 to +12.9 %. The gain and burst spreads are the mirror pair's, which the trim
 takes out through the same mirror; no row binds the mirror bench in mismatch.
+
+## Not merged yet
+The damped mirror above is kept on the branch mirror-stability; `cells/syn_mirror.spice` is
+still the keeper-only mirror. In a whole sign-off run with the damped mirror (schematic), ngspice
+45 aborted with "corrupted size vs. prev_size" within a second of starting 46 of the 72 search
+runs of the trim, main and burst benches, the decks that hold the trim search's XSPICE gates.
+Under valgrind such a deck writes past the end of a 39,664-byte block during set-up with either
+mirror, and with no write when the XSPICE devices are taken out; the keeper-only netlist happens
+to survive it (no abort in two whole runs and 8 search runs at the CI's path). The figures of the
+damped mirror in the table above are from the mirror bench, which has no XSPICE device.
