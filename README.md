@@ -46,8 +46,10 @@ with the best figure of each row that is missed.
 
 ## Results
 
-From `signoff run signoff/neuron.toml` on the circuits and benches of commit d7dbbbd, on this
-machine's 8 cores (26 min 40 s on 6 of them, while two more ran other simulations; 156.9 core-minutes in all, about 20 minutes on all 8 cores); the table is that run's `spec/table.md`. Every figure is from the
+From `.ci/run` (`make test`, which runs `signoff run signoff/neuron.toml`) on a clean clone of
+commit ef04502, with an empty HOME, on this machine's 8 cores: 23 min 41 s, 186.4 core-minutes,
+ending SIGNOFF OPEN. A whole sign-off of the same circuits and benches (commit d7dbbbd) gave the
+same table; the table is that run's `spec/table.md`. Every figure is from the
 schematic: the leaf cells `cells/*.spice` with `cells/core.spice` and `cells/neuron.spice`; no
 layout is drawn yet. "Worst" is the figure nearest its limit over the runs of the row, "Where"
 the corner, supply, temperature or mismatch sample that gave it. A row marked missed or not
@@ -124,22 +126,22 @@ The plain decks run as the sign-off's decks, with a Python `post` script where a
 more than ngspice's measures; the trim, main and burst benches are commands that write and run
 their own decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the search as one run with the
 trim search's XSPICE gates, then each measurement as a run of the same netlist and sample without
-the logic, stopped at the spike. Runs and core-minutes are from the run of the results table
+the logic, stopped at the spike. Runs and core-minutes are from that `.ci/run`
 (each run's first to last file, so the sum also holds some waiting on the shared cores).
 
 | bench | kind | what it measures | runs | core-minutes |
 |---|---|---|---|---|
-| trim | command (`benches/trim.py`) | the search at 27 C and 1.2 V from the supply ramp, then the charge to fire under 50 nA on the code found at the point's supply and temperature; at 27 C and 1.2 V at each process corner also the charge before trim, at code 1000 | 62 | 72.7 |
-| main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses round-robin over in1..in4, flowing before the release | 5 | 5.9 |
-| burst | command (`benches/main.py --after-idle`) | as main, the first pulse 1 ms after the release | 5 | 6.7 |
-| sweep | deck (`benches/sweep.sp`, post `benches/sweep_post.py`) | charge to fire for all 16 codes, one 4.5 us frame a code | 35 (12 stopped) | 32.1 |
-| detector | deck (`benches/detector.sp`, post `benches/detector_post.py`) | vdd_det current at codes 0000 and 0001 (the worst of the 16): switching point found, then 1 V/ms up to it and resting there | 35 (2 stopped) | 15.9 |
-| pulse | deck (`benches/pulse.sp`, post `benches/pulse_post.py`) | output pulse width into 100 fF, spikes per crossing | 35 | 11.4 |
-| mirror | deck (`benches/mirror.sp`, post `benches/mirror_post.py`) | burst after idle, gain over mem, idle error, pin headroom, pin steps (both edges, large and small) | 5 | 10.3 |
-| powerup | deck (`benches/powerup.sp`) | 10 us ramp from nothing, run to 60 us: output peak, mem at 15 us and from 35 to 60 us | 5 | 1.0 |
+| trim | command (`benches/trim.py`) | the search at 27 C and 1.2 V from the supply ramp, then the charge to fire under 50 nA on the code found at the point's supply and temperature; at 27 C and 1.2 V at each process corner also the charge before trim, at code 1000 | 62 | 90.5 |
+| main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses round-robin over in1..in4, flowing before the release | 5 | 7.2 |
+| burst | command (`benches/main.py --after-idle`) | as main, the first pulse 1 ms after the release | 5 | 7.2 |
+| sweep | deck (`benches/sweep.sp`, post `benches/sweep_post.py`) | charge to fire for all 16 codes, one 4.5 us frame a code | 35 (12 stopped) | 38.1 |
+| detector | deck (`benches/detector.sp`, post `benches/detector_post.py`) | vdd_det current at codes 0000 and 0001 (the worst of the 16): switching point found, then 1 V/ms up to it and resting there | 35 (2 stopped) | 19.6 |
+| pulse | deck (`benches/pulse.sp`, post `benches/pulse_post.py`) | output pulse width into 100 fF, spikes per crossing | 35 | 12.4 |
+| mirror | deck (`benches/mirror.sp`, post `benches/mirror_post.py`) | burst after idle, gain over mem, idle error, pin headroom, pin steps (both edges, large and small) | 5 | 9.5 |
+| powerup | deck (`benches/powerup.sp`) | 10 us ramp from nothing, run to 60 us: output peak, mem at 15 us and from 35 to 60 us | 5 | 1.1 |
 | supply | deck (`benches/supply.sp`, post `benches/supply_post.py`) | average supply current over a millisecond with one 12-pulse burst, spikes idle and per burst | 1 | 0.7 |
 | leak | deck (`benches/leak.sp`) | leak current for mem 0.1-0.5 V (DC) | 35 | 0.2 |
-| all | | | 223 | 156.9 |
+| all | | | 223 | 186.4 |
 
 Every transient bench starts the circuit from a 10 us supply ramp with nothing charged (`uic`):
 ngspice finds no reliable DC operating point for the nA bias. Reset is released 30 us after the
