@@ -15,7 +15,7 @@ Rouvel crowbar: current of vdd_det while mem ramps at 1 V/ms to the switching po
 * NaN, and ngspice then restarts every shorter step from it ("timestep too small", naming the
 * first node, xiref.refc; note "Simulator: stops at the regenerative snaps"). At reltol 1e-3 this
 * deck stopped at 4 of the 5 corners and in 19 of 30 samples (sign-off run, schematic); at 1e-4
-* in about one sample of 30 (note "Detector bench: solver stops and the behavioural sequencer").
+* in 2 of the 35 runs, tt and sample 24 (sign-off run, schematic).
 .option reltol=1e-4
 
 * CODES

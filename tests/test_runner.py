@@ -73,3 +73,22 @@ class SearchLength(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SignoffPoint(unittest.TestCase):
+    BASE = {"SIGNOFF_DIR": "/tmp/run", "SIGNOFF_HEADER": "/tmp/run/header.spice",
+            "SIGNOFF_NETLIST": "/tmp/run/cells.spice", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "70"}
+
+    def test_corner_run_is_not_a_sample(self):
+        point = spice.Point(dict(self.BASE, SIGNOFF_SEED=""))
+        self.assertFalse(point.sample)
+        self.assertEqual((point.vdd, point.temp), (1.08, 70.0))
+
+    def test_mismatch_run_is_a_sample(self):
+        self.assertTrue(spice.Point(dict(self.BASE, SIGNOFF_SEED="7")).sample)
+
+    def test_missing_setting_fails(self):
+        environ = dict(self.BASE)
+        del environ["SIGNOFF_VDD"]
+        with self.assertRaises(MeasureError):
+            spice.Point(environ)

@@ -19,7 +19,13 @@ the delay's hold latch flipped in one step while q had risen only 80 mV.
   starting to fall (1.2 V to 1.0 V over the last 300 ns, sense at 0.52 V). The next step's
   Newton iteration does not converge, and every retry down to 2.5e-20 s fails.
 - The node named is only the first one that fails the convergence test: ngspice's debug output
-  gives its value as NaN, and the reference sink's nodes come first in every deck. The kit's MOS are PSP models compiled to OSDI, and ngspice 45 evaluates an
+  gives its value as NaN, and the reference sink's nodes come first in every deck.
+- The kit's MOS are PSP models compiled to OSDI, with no limiting of Newton's iterates. A copy
+  of the kit's PSP source, compiled with a print of the terminal voltages whenever a device saw
+  more than 5 V or a result that was not finite (a diagnostic outside the project, run on the
+  stopped sweep decks of samples 1, 2, 3, 7, 9 and 13), showed iterates of 10-30 V on the
+  core's logic at every snap, and in the two runs that stopped, iterates of 100 V, 2,000 V and
+  then 1e6-1e10 V before the gate-current model overflowed to NaN. ngspice 45 evaluates an
   OSDI device at the last Newton iterate (its `prev_solve`), where its own devices start a
   retried step from a prediction held in their states. After a failed step nothing resets that
   iterate, so once an iteration has run off to NaN every smaller step starts from NaN. ngspice 45
@@ -38,6 +44,7 @@ the delay's hold latch flipped in one step while q had risen only 80 mV.
 | pivtol 1e-10, 1e-9, 1e-8 | no change at all |
 | a 5 or 10 fF MIM from relb to sense | this stop passed; the run stopped later at another release (5 fF) or a pulse end (10 fF) |
 | 5 fF MIMs across the three loops (q-qb, r-rn, relb-sense; 30 samples) | 7 of 17 runs stopped, at all three kinds of transition |
+| the kit's antenna diodes (dantenna, dpantenna, 0.48 um square) on every logic node of the core, so that a built-in, limited junction bounds each node's iterates | the run crawled at tiny steps from the start of the ramp, and another stopped at 1.33 us on a diode's internal node |
 
 Earlier attempts, at reltol 1e-4: gear of order 2 and trap (more stops, and the silent flip),
 gmin, abstol, vntol, KLU, a 1 ns maximum step, 5 fF more on the snap nodes, a weaker snap
