@@ -85,3 +85,73 @@ write is fatal depends on the memory layout, so a change of the netlist, of a pa
 time can make it appear (the search deck at tt, sample 1, aborted with a stop of 63.05, 63.1,
 63.2 or 100 us and ran with 63, 64, 66, 70 or 80 us). The damped mirror made 46 of 72 search runs
 abort and waits for that reason (pending row of pin_loop_stability).
+
+### Its cause: maximum order 1 with XSPICE bridges
+Small decks under valgrind (ngspice 45, no kit models, 20 ns of transient) narrowed it down:
+
+| deck | option | invalid writes |
+|---|---|---|
+| adc_bridge, d_buffer, dac_bridge, 1 kOhm | `method=gear maxord=1` | 3 |
+| the same | `maxord=1` (trapezoidal) | 3 |
+| the same | `method=gear` (order 2) | 0 |
+| the same | `method=trap` | 0 |
+| adc_bridge and d_buffer only | `method=gear maxord=1` | 1 |
+| d_pullup and dac_bridge only | `method=gear maxord=1` | 1 |
+| d_pullup, dac_bridge with six outputs | `method=gear maxord=1` | 5 |
+| d_pullup and d_buffer only (no bridge) | `method=gear maxord=1` | 0 |
+
+The write is a memory copy, past the end of a block that the circuit set-up allocated, by one
+double for each analog state that the bridges add. The bridges keep analog states; pure digital
+gates do not. A maximum order of 1 is the trigger, whatever the method; the project's
+backward Euler is exactly that. The search decks of the trim, main and burst benches therefore
+write past the heap at every start, and the abort is only the visible case.
+
+### Search decks at order 2 (tried)
+With the search deck at order 2 and the measurement decks kept at backward Euler, no search run
+aborted (damped mirror, `signoff sim signoff/neuron.toml trim --corner tt`, 40 runs each:
+31 at 27 C and 1.2 V with the 30 mismatch samples, and the nine supply and temperature points),
+but the search runs stopped more often than the backward Euler ones, which stopped in none of
+the 72 search runs of the last sign-off run:
+
+| search deck | stopped |
+|---|---|
+| gear, order 2, 20 ns maximum step | 2 of 40 (samples 6 and 10, at 43.8 and 59.6 us) |
+| trapezoidal, 20 ns maximum step | 1 of 40 (sample 2, at 61.2 us) |
+| gear, order 2, 5 ns maximum step (samples 2, 6 and 10 only) | 0 of 3, in twice the time |
+| trapezoidal, 10 ns maximum step (sample 2 only) | 0 of 1 |
+
+The codes found were the same where both ran (1101 for samples 6 and 10). A stopped search run
+voids its trim row in the sign-off, so the order-2 search does not land: at these rates some
+two of the 72 search runs of a sign-off run would stop. The search decks stay at backward Euler,
+with the heap write listed as found and not mended (pending), and the damped mirror waits.
+
+## The stops are not a matter of the step size
+Three more settings, each on the sweep deck at tt with its 30 mismatch samples
+(`signoff sim signoff/neuron.toml sweep --corner tt`, schematic), against 9 of 31 runs stopped
+with the deck as it stands:
+
+| change | stopped |
+|---|---|
+| `chgtol=1e-16` (charge tolerance 100 times tighter) | 4 of the first 17 runs |
+| 5 ns maximum step in place of 20 ns | 8 of the first 20 runs |
+| `trtol=1` in place of 7 | 3 of the first 12 runs |
+
+A copy of the kit's PSP source, compiled with a print of any terminal voltage above 3 V (a
+diagnostic outside the project), ran the deck with the 5 ns step at tt to its stop. The step
+that failed was the first one past a 4.8 ns step, at the deck's maximum; after one Newton
+iteration the latch's q sat at -3.1 V, and after the next the delay's hold stack (rn and hm) at
+2e5 V and r at 5e4 V. Under backward Euler a step much longer than a loop's regeneration time
+(about C/gm, 0.1 to 1 ns for an unstarved gate on a few fF) damps the loop's unstable mode, so
+the solution creeps along the quasi-static branch until that branch ends and the step has to jump
+to the other state; the jump is taken in one Newton step from the old state. Native SPICE models
+limit such an iterate; the kit's OSDI models do not, and ngspice then restarts every shorter step
+from the iterate where the last attempt ended. A shorter maximum step does not help until it
+nears the regeneration time, a hundred times below the step the decks can afford. The node
+damping that ngspice offers (`nodedamping`) acts in the operating point only, not in a
+transient.
+
+## Where it stands, with this
+Open, and not a tolerance to set: a loop entered from a slow creep meets the jump at any
+affordable step. What remains is the circuit: loops whose trigger comes as an edge, or starved
+loops whose regeneration time stays above the step (for two stages on 2 fF at a 20 ns step,
+under about 3.5 nA each), which the next detector and latch will be drawn for.
