@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCHES := trim main burst sweep detector mirror leak pulse powerup supply
 
-.PHONY: all trimmed test unit signoff powerup-late plots clean $(BENCHES)
+.PHONY: all trimmed test unit signoff powerup-late crossings plots clean $(BENCHES)
 
 all: trimmed
 
@@ -35,6 +35,65 @@ powerup-late:
 	mkdir -p build
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "powerup_late"\ndeck = "benches/powerup_late.sp"\ncell = ["bias", "syn_mirror", "leak", "detector", "latch", "delay", "por"]\n' > $(LATE_CONFIG)
 	signoff sim $(LATE_CONFIG) powerup_late --corner tt,ss,ff,ss_cold,ff_hot --samples 0 --out build/signoff/powerup_late
+
+# Each block's shortest bench once at four crossings of the corners, outside CI (doc/crossings.md).
+# The crossings are extra corners of a configuration that includes the sign-off's; one bench runs
+# at a time on at most 3 cores.
+CROSS_CONFIG := build/crossings.toml
+CROSS_BENCHES := leak mirror detector pulse powerup
+CROSS_CORNERS := slow_cold,fast_hot_low,ss_bcs,ff_wcs
+define CROSS_TOML
+include = "$(CONFIG)"
+
+# slow and cold, the passives of ss (the same point as ss_cold)
+[[corner]]
+name = "slow_cold"
+process = "ss"
+vdd = 1.08
+temp = 0
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+# fast and hot at the low supply, the passives of ff
+[[corner]]
+name = "fast_hot_low"
+process = "ff"
+vdd = 1.08
+temp = 70
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+# slow MOS with fast passives, at the supply and temperature of ss
+[[corner]]
+name = "ss_bcs"
+process = "ss"
+vdd = 1.08
+temp = 70
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+# fast MOS with slow passives, at the supply and temperature of ff
+[[corner]]
+name = "ff_wcs"
+process = "ff"
+vdd = 1.32
+temp = 0
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+endef
+export CROSS_TOML
+
+crossings:
+	mkdir -p build
+	printf '%s\n' "$$CROSS_TOML" > $(CROSS_CONFIG)
+	status=0; for bench in $(CROSS_BENCHES); do \
+	  signoff sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS) --samples 0 -j 3 \
+	    --out build/signoff/crossings/$$bench || status=1; \
+	done; exit $$status
 
 # The datasheet's plots from the last sign-off run (needs matplotlib: pip install matplotlib)
 plots:

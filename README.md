@@ -112,7 +112,9 @@ On a fresh machine of this kind (ngspice 45, Yosys with read_slang, the IHP SG13
 `.ci/run` checks the tools, prints `signoff/pending` and runs `make test`. While designing,
 `make BENCH CORNER=ss` runs one bench at one corner (`make pulse CORNER=ff_hot`; `make trim` at
 27 C and 1.2 V), and `make powerup-late` runs the power-up with the reference brought late, which
-is outside CI.
+is outside CI. `make crossings` runs each block's shortest bench once at four crossings of the
+corners (slow and cold, fast and hot at low supply, and passives against transistors), also
+outside CI; `doc/crossings.md` holds its last results, misses included.
 
 The project needs `signoff`, the machine's sign-off command. It judges every row of the
 specification from the benches here; the project writes no check of its own for what it checks.
@@ -166,5 +168,6 @@ mechanism and the attempts; the voided runs stand on the pending list.
 ## Documents
 
 - `doc/datasheet.md`: pins, figures, the trim procedure.
+- `doc/crossings.md`: each block's shortest bench at the crossings of the corners (outside CI).
 - `doc/design_review.rst`: the review of the plan, each finding with the test or run that covers it.
 - `doc/notes/`: each design failure met while building, with its cause and fix.
