@@ -150,6 +150,18 @@ nears the regeneration time, a hundred times below the step the decks can afford
 damping that ngspice offers (`nodedamping`) acts in the operating point only, not in a
 transient.
 
+Two more runs of the same bench (tt with its 30 mismatch samples):
+- With `chgtol=1e-16`, and the latch's and delay's nodes written at every step, the five runs
+  that stopped among the first 20 all stopped at the delay's release (relb falling from 1.2 V
+  through 0.87 V while sense sat at 0.53-0.56 V and rn began to rise), with the steps already cut
+  by the truncation test to 0.05-4 ns. With the looser default tolerance the instrumented run
+  above stopped at the latch setting at the deck's maximum step. So a tighter tolerance moves the
+  stops from the loops entered at the maximum step to the release, whose snap device (an
+  unstarved PMOS, some 0.1 ns of regeneration on its node) still folds at sub-ns steps.
+- A kit rhigh resistor of 130 kOhm (0.5 um by 40 um) in series with the rail side of every
+  unstarved gate of the latch, the delay and the core's logic, to bound a gate's current at a wild
+  iterate, made it worse: all 31 runs stopped, between 42.4 and 109 us, most at the first frames.
+
 ## Where it stands, with this
 Open, and not a tolerance to set: a loop entered from a slow creep meets the jump at any
 affordable step. What remains is the circuit: loops whose trigger comes as an edge, or starved
