@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCHES := trim main burst sweep detector mirror leak pulse powerup supply
 
-.PHONY: all trimmed test unit signoff powerup-late crossings plots clean $(BENCHES)
+.PHONY: all trimmed test unit signoff powerup-late crossings currents plots clean $(BENCHES)
 
 all: trimmed
 
@@ -94,6 +94,13 @@ crossings:
 	  signoff sim $(CROSS_CONFIG) $$bench --corner $(CROSS_CORNERS) --samples 0 -j 3 \
 	    --out build/signoff/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# Static current of each block at tt, the neuron idle after power-up (outside CI; datasheet table).
+CURRENTS_CONFIG := build/currents.toml
+currents:
+	mkdir -p build
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "currents"\ndeck = "benches/currents.sp"\ncell = ["bias", "syn_mirror", "leak", "detector", "latch", "delay", "por"]\n' > $(CURRENTS_CONFIG)
+	signoff sim $(CURRENTS_CONFIG) currents --corner tt --samples 0 --out build/signoff/currents
 
 # The datasheet's plots from the last sign-off run (needs matplotlib: pip install matplotlib)
 plots:

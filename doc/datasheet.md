@@ -85,6 +85,24 @@ temperature or mismatch sample of the worst value.
 
 The two plots are drawn by `doc/plots.py` from the records of that run.
 
+## Static current of each block
+
+The neuron idle at tt (1.2 V, 27 C), code 1000, 40 to 60 us after the release of reset, each
+block on its own ammeter (`make currents`, `benches/currents.sp`, schematic of commit 3534b27).
+The supply row above adds the firing at 1 kHz to this.
+
+| block | current (nA) | what draws it |
+|---|---|---|
+| bias, with iref | 28.7 | the 10 nA reference, its PMOS master and the branches for vbn, vbs and the cascode bias |
+| summing mirror | 29.1 | four regulated pins (a 4-5 nA tail each), their standing sinks and the keeper reference |
+| core on vdd | 12.4 | the delay's 10 nA local reference, the power-on hold's timer and the logic's leakage |
+| core on vdd_det | 22.2 | the detector's two stage currents (14 and 8 nA) and the latch's set-side starve |
+| total from vdd | 92.4 | |
+
+The leak sink draws its 1 nA from mem, which the mirror's standing current supplies. The
+stretch of 80 nA and the goal of 40 nA are reached only by cutting the mirror's pins and the
+detector's stage currents: those two blocks and the bias draw four fifths of the total.
+
 ## Power-up
 
 After the supply and iref come up, the power-on hold keeps the membrane at 0 and the latch
