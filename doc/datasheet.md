@@ -99,8 +99,8 @@ The supply row above adds the firing at 1 kHz to this.
 | core on vdd_det | 22.2 | the detector's two stage currents (14 and 8 nA) and the latch's set-side starve |
 | total from vdd | 92.4 | |
 
-The leak sink draws its 1 nA from mem, which the mirror's standing current supplies. The
-stretch of 80 nA and the goal of 40 nA are reached only by cutting the mirror's pins and the
+The leak sink carries only what the idle mirror delivers to mem (under 0.1 nA, mirror bench)
+while mem rests near 0 V. The stretch of 80 nA and the goal of 40 nA are reached only by cutting the mirror's pins and the
 detector's stage currents: those two blocks and the bias draw four fifths of the total.
 
 ## Power-up
