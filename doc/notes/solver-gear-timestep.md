@@ -167,3 +167,21 @@ Open, and not a tolerance to set: a loop entered from a slow creep meets the jum
 affordable step. What remains is the circuit: loops whose trigger comes as an edge, or starved
 loops whose regeneration time stays above the step (for two stages on 2 fF at a 20 ns step,
 under about 3.5 nA each), which the next detector and latch will be drawn for.
+
+## A starved snap and weak hold keepers (tried)
+The stops under the tight charge tolerance fell at the delay's release, so we starved its snap
+device (the PMOS from relb to sense now draws from a 4u/10u source on vbp, some 20 nA at most)
+and made the hold's r-side keepers weak (0.15u/2u in place of 0.5u/0.13u), both with
+`chgtol=1e-16` in the sweep deck, on branch stops-chgtol:
+
+| run | stopped |
+|---|---|
+| `signoff sim signoff/neuron.toml sweep --corner tt` (tt and 30 samples) | 1 of 31 (sample 5, at 65.80 us) |
+| `signoff sim signoff/neuron.toml sweep --corner ss,ff,ss_cold,ff_hot --samples 0` | 2 of 4 (ff at 87.75 us, ff_hot at 52.46 us) |
+
+Every stop was again at the release: relb starting to fall (0.90 V to 0.886 V at tt, 1.19 V to
+1.148 V at ff), sense at 0.51-0.57 V, det2 a few mV, with steps of 0.4-0.6 ns. Starving the snap
+caps the loop's largest current but not its small-signal gain at onset, where the NAND's
+subthreshold gain still closes the loop in some 0.3 ns, and relb drives the unstarved hold
+inverter (rn and r) behind it. The tight tolerance also makes the sweep 1.7 times slower (about
+65 core-minutes in place of 38). The change did not land: 3 of 35 runs still stop.
