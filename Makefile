@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCHES := trim main burst sweep detector mirror leak pulse powerup supply
 
-.PHONY: all trimmed test unit signoff powerup-late crossings currents plots clean $(BENCHES)
+.PHONY: all trimmed test unit signoff powerup-late crossings currents detector-law plots clean $(BENCHES)
 
 all: trimmed
 
@@ -101,6 +101,35 @@ currents:
 	mkdir -p build
 	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "currents"\ndeck = "benches/currents.sp"\ncell = ["bias", "syn_mirror", "leak", "detector", "latch", "delay", "por"]\n' > $(CURRENTS_CONFIG)
 	signoff sim $(CURRENTS_CONFIG) currents --corner tt --samples 0 --out build/signoff/currents
+
+# Detector trim law at tt, ss and ff, 0, 27 and 70 C, 1.2 V (outside CI): switching point,
+# stage currents, charge to fire for all 16 codes and the charge after a frame reset, a plain
+# ngspice run a point. Each point has its own directory with the kit's corner header and the
+# sign-off's solver init; make -j3 runs three points at once. DETECTOR and MIM_SIDE choose the
+# detector and the membrane MIM: the neuron's by default, or the third trim-law attempt's
+# candidate with DETECTOR=doc/notes/trim-law-3-detector.spice MIM_SIDE=7.8u LAW_DIR=build/law3.
+PDK_ROOT ?= /opt/pdk
+KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+KIT_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+DETECTOR ?= cells/detector.spice
+MIM_SIDE ?= 9.7u
+LAW_POINTS := tt_27 ss_27 ff_27 tt_0 ss_0 ff_0 tt_70 ss_70 ff_70
+LAW_DIR ?= build/detector_law
+passives = $(if $(filter tt,$(1)),typ,$(if $(filter ss,$(1)),wcs,bcs))
+
+detector-law: $(foreach p,$(LAW_POINTS),$(LAW_DIR)/$(p)/law.txt)
+	@for p in $(LAW_POINTS); do echo "== $$p"; cat $(LAW_DIR)/$$p/law.txt; done
+
+$(LAW_DIR)/%/law.txt: benches/detector_law.sp benches/lib/synapse.sp $(DETECTOR) cells/bias.spice cells/latch.spice
+	@mkdir -p $(@D)
+	$(eval corner := $(word 1,$(subst _, ,$*)))
+	$(eval temp := $(word 2,$(subst _, ,$*)))
+	printf '* $(corner), 1.2 V, $(temp) C\n.lib $(KIT_MODELS)/cornerMOSlv.lib mos_$(corner)\n.lib $(KIT_MODELS)/cornerMOShv.lib mos_$(corner)\n.lib $(KIT_MODELS)/cornerRES.lib res_$(call passives,$(corner))\n.lib $(KIT_MODELS)/cornerCAP.lib cap_$(call passives,$(corner))\n.lib $(KIT_MODELS)/cornerHBT.lib hbt_$(call passives,$(corner))\n.lib $(KIT_MODELS)/cornerDIO.lib dio_tt\n.temp $(temp)\n.param vdd=1.2\n.param mim_side=$(MIM_SIDE)\n.include $(CURDIR)/$(DETECTOR)\n' > $(@D)/header.spice
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi $(KIT_OSDI)/mosvar.osdi\nosdi $(KIT_OSDI)/psp103.osdi\nosdi $(KIT_OSDI)/psp103_nqs.osdi\nosdi $(KIT_OSDI)/r3_cmc.osdi\n' > $(@D)/.spiceinit
+	cd $(@D) && ngspice -b $(CURDIR)/benches/detector_law.sp > law.log 2>&1
+	grep -E '^(law|charge|fast|history) ' $(@D)/law.log > $@
+	@test $$(grep -cE '^charge code [0-9]+ q_fc [0-9.]+ ' $@) -eq 16 || { echo "$@: the charge runs did not all finish"; rm $@; exit 1; }
+	@test $$(grep -cE '^history code [0-9]+ q1_fc [0-9.]+ q2_fc -?[0-9.]+ ' $@) -eq 3 || { echo "$@: the history runs did not all finish"; rm $@; exit 1; }
 
 # The datasheet's plots from the last sign-off run (needs matplotlib: pip install matplotlib)
 plots:

@@ -94,6 +94,28 @@ xidle3_d in3_d idle_d vbench 0 synapse iset=50n
 xidle4_d in4_d idle_d vbench 0 synapse iset=50n
 ridle_d idle_d 0 1k
 
+* LOW-CURRENT PINS: 0.95 <-> 1.05 nA on in1 and 4.75 <-> 5.25 nA on in2 of a third mirror
+* Between the idle pin and 50 nA the pin pole falls below the loop's crossover while the keeper
+* has faded (design review, P1: the least phase margin near 1 nA). The two pins take their turns:
+* in1 steps at 2 us and 20 us, in2 at 40 us and 55 us, each settling before the other moves.
+xiref_e iref_e vbench 0 refsink iset=10n
+xbias_e vdd 0 iref_e vbpc_e vbn_e vbs_e bias
+xmirror_e vdd 0 in1_e in2_e in3_e in4_e vbpc_e vbn_e vbs_e mem_e syn_mirror
+vmem_e mem_e 0 0.3
+xbase1_e in1_e base_e vbench 0 synapse iset=0.95n
+xstep1_e in1_e step1_e vbench 0 synapse iset=0.1n
+vstep1_e step1_e_src 0 pwl(0 0 2u 0 2.002u {vdd} 20u {vdd} 20.002u 0)
+rstep1_e step1_e_src step1_e 1k
+xbase2_e in2_e base_e vbench 0 synapse iset=4.75n
+xstep2_e in2_e step2_e vbench 0 synapse iset=0.5n
+vstep2_e step2_e_src 0 pwl(0 0 40u 0 40.002u {vdd} 55u {vdd} 55.002u 0)
+rstep2_e step2_e_src step2_e 1k
+vbase_e base_e_src 0 {vdd}
+rbase_e base_e_src base_e 1k
+xidle3_e in3_e idle_e vbench 0 synapse iset=50n
+xidle4_e in4_e idle_e vbench 0 synapse iset=50n
+ridle_e idle_e 0 1k
+
 * GATE LOADS of the other bias consumers
 xloadp_a vdd iref_a cap_cmim w=5u l=5u
 xloadn_a vbn_a 0 cap_cmim w=4u l=4u
@@ -101,6 +123,8 @@ xloadp_c vdd iref_c cap_cmim w=5u l=5u
 xloadn_c vbn_c 0 cap_cmim w=4u l=4u
 xloadp_d vdd iref_d cap_cmim w=5u l=5u
 xloadn_d vbn_d 0 cap_cmim w=4u l=4u
+xloadp_e vdd iref_e cap_cmim w=5u l=5u
+xloadn_e vbn_e 0 cap_cmim w=4u l=4u
 
 * The membrane starts at 0 V, where a reset leaves it.
 .ic v(mem_a)=0
@@ -142,7 +166,7 @@ echo pin_drift_mv = $&pin_drift_mv
 * Pin loop steps: the post script measures them from this table.
 set wr_singlescale
 set wr_vecnames
-wrdata mirror_steps.txt v(in1_c) v(step1_c) v(in2_c) v(step2_c) v(in3_c) v(step3_c) v(in1_d) v(step1_d)
+wrdata mirror_steps.txt v(in1_c) v(step1_c) v(in2_c) v(step2_c) v(in3_c) v(step3_c) v(in1_d) v(step1_d) v(in1_e) v(step1_e) v(in2_e) v(step2_e)
 
 * The DC sweeps below take the sources' DC values: every sink on the held
 * membrane off but the ones a sweep turns on.

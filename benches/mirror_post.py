@@ -17,6 +17,8 @@ PINS = [
     ("small200", "c", "v(in3_c)", "v(step3_c)"),
     ("step50", "c", "v(in1_c)", "v(step1_c)"),
     ("small_idle", "d", "v(in1_d)", "v(step1_d)"),
+    ("small1", "e", "v(in1_e)", "v(step1_e)"),
+    ("small5", "e", "v(in2_e)", "v(step2_e)"),
 ]
 
 # A level is the mean over the last tenth of the time it is held. Over the last

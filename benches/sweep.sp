@@ -6,11 +6,15 @@ Rouvel trim law: charge to fire under a constant 50 nA for all 16 codes, one fra
 
 * FRAMES
 * After the power-up, code k is tried in frame k: the first release at 40 us, then reset high for
-* 0.5 us at the end of each frame, the code set 0.1 us into it, and the rest of the frame for firing.
-* 4 us of firing leaves room for 160 fC at 50 nA, the highest code at ss.
+* 2 us at the end of each frame, the code set 0.1 us into it, and the rest of the frame for firing.
+* 4 us of firing leaves room for 160 fC at 50 nA, the highest code at ss. A code under some 80 fC
+* fires a second time late in the frame, and after a spike r holds the membrane until det1 has
+* recovered, some 1 us at ff; the 2 us reset lets that end before the next release. With 0.5 us
+* the hold ran up to 0.5 us past the release and codes 10, 12 and 14 read 20 fC high at ff, 27 C,
+* 1.2 V (the sweep frame note in doc/notes).
 .param release=40u
-.param reset=0.5u
-.param frame=4.5u
+.param reset=2u
+.param frame=6u
 .csparam vsup_c={vdd}
 .csparam release_c={release}
 .csparam frame_c={frame}

@@ -6,7 +6,14 @@ worked concrete cases through it by hand. No simulation was run for that review.
 below is kept with the test or run of this project that covers it. A second reading of the plan
 and the specification later raised four more cases (S1 to S4), also found without simulation. A
 review of the revised plan after the first cut, again by a reviewer with no part in it and
-without simulation, raised five more (V1 to V5).
+without simulation, raised five more (V1 to V5). The plan of the third trim-law candidate
+(candidate A: a 64-unit stack with segments on their own gate lines and PMOS current fingers)
+and the regulated input pins, which no outside review had read, then went to one more reviewer
+with no part in either, who was given only the specification and that plan and worked without
+simulation: D1 to D10 on the detector, P1 to P5 on the pins. Candidate A was characterised and
+run in the neuron but not taken (the trim law note of attempt 3), so each D entry gives what the
+runs showed for the candidate and what the neuron's detector, the first cut, does in the same
+case.
 
 .. list-table::
    :header-rows: 1
@@ -80,9 +87,11 @@ without simulation, raised five more (V1 to V5).
      - Trim law: four legs in parallel with one input device give a logarithmic law whose
        first step is the largest, which cannot hold 6 % steps over a 35 % span.
      - risk
-     - Not fixed. Two recorded attempts (first cut and a side leg) reach about -22 % to +15 %
-       at tt with steps under 6 fC; the span misses by some 13 points at each end, so ss
-       cannot reach 97 fC. See the trim law notes in ``doc/notes``.
+     - Not fixed. Three recorded attempts (the first cut; a side leg; candidate A, segments on
+       their own gate lines with current fingers). The first cut reaches about -22 % to +15 %
+       at tt with steps under 6 fC, so ss cannot reach 97 fC. Candidate A spans 121 to 65 fC
+       at tt in the detector's own deck, but in the neuron its law is not monotonic (floating
+       stack nodes pushed below vss by the reset). See the trim law notes in ``doc/notes``.
      - sweep bench at every corner and in mismatch (trim_sweep_step); q_fire_trimmed at
        ss and ff (pending)
    * - S1
@@ -140,7 +149,9 @@ without simulation, raised five more (V1 to V5).
        a small step at tt, ss, ff and ff_hot; a damper on each drive (an NMOS on keep into a
        96 fF MIM) brought every edge under 6.2 % at the five corners (pin-loop note), but it is
        not in the cell yet: with it ngspice aborted at the start of most trim search runs
-       (pending row). No outside reviewer has read the loop yet.
+       (pending row). An outside reviewer with no part in the pins has since read the loop
+       from the specification and its plan, without simulation (P1 to P5 below); the 1 nA and
+       5 nA steps of P1 are now in the mirror bench.
      - mirror bench at every corner (pin_loop_stability, mirror_burst_error,
        mirror_gain_error, mirror_idle_error, mirror_pin_headroom)
    * - V1
@@ -187,3 +198,129 @@ without simulation, raised five more (V1 to V5).
      - Core faults are patches to the layout script; the circuit fault that moves a model
        figure is the leak sink of the wrong width (the leak stays schematic and its rows fail).
      - not built yet (pending: fault-leak-width, fault-crowbar, fault-layout, fault-logic)
+   * - D1
+     - About 40 % of the charge to fire is detection delay: with t_det of 0.5-1 us, the code
+       that needs 100 fC under 50 nA needs some 190 fC under 200 nA and fires at 60-70 fC
+       under 200 ns pulses; the trim span at 200 nA is twice that at 50 nA.
+     - serious
+     - Confirmed on both detectors (make detector-law, detector alone): candidate A needs
+       222, 166 and 116 fC under 200 nA at codes 0000, 1000 and 1111 at tt (121, 94 and 65 fC
+       under 50 nA); the first cut 208, 169 and 133 fC (124, 106 and 81 fC), its t_det at
+       50 nA 0.48-0.74 us. No row binds the charge at 200 nA; the rows under 50 nA pulses
+       (four_inputs) and the trimmed charge under 50 nA are met at tt. A faster detector is
+       not built: the model is to carry Q(I) = Q_sw + I t_det.
+     - make detector-law (lines "fast"); main bench (four_inputs_tt, four_inputs); the
+       model's rate error from 5 to 25 nA (pending: model)
+   * - D2
+     - If the search's calibration were a 100 fC packet judged at the frame's end, it would
+       trim the switching point to 100 fC and the charge under 50 nA would come out 30-50 fC
+       high.
+     - serious
+     - None needed: the calibration is a constant 50 nA on in1 that flows from the release,
+       and the flag is sampled 2 us after it (R1), which is the row's own stimulus; the
+       trimmed charge is then measured under the same 50 nA on the code found.
+     - trim bench at tt, ss and ff and in mismatch (q_fire_trimmed)
+   * - D3
+     - A binary search errs by up to one step on one side: with steps up to 5.2 fC a code
+       can land at -5.2 %.
+     - moderate
+     - Not mended: the first cut's steps that touch 95-105 fC are 2.3-4.2 fC at tt (detector deck),
+       and the rows measure the landed charge at every corner and in 30 samples; a half-step
+       later sampling instant is the mend if a sample lands beyond 5 %.
+     - trim bench (q_fire_trimmed, q_fire_trimmed_mismatch)
+   * - D4
+     - After a self-reset r holds mem until det1 has recovered through stage 1's source
+       (0.3-1.5 us); the hold can run into the next frame, and the stack's floating inner
+       nodes keep the history of the last reset.
+     - moderate
+     - Confirmed. Candidate A: the reset's fall on mem pushed the inner nodes 40-90 mV below
+       vss, codes with bit 0 high read 15-20 fC low in the neuron, and a 0.5 us reset after a
+       spike left the next charge 11.5 fC (code 0000) and 7.4 fC (code 1000) low at tt; the
+       candidate was dropped. First cut: the same runs give at most 3.0 fC at tt, ss and ff (27 C), but the hold after a
+       spike lasts 0.93-0.97 us at ff and ran past the sweep bench's next release, which read
+       codes up to 20 fC high; the sweep's reset is now 2 us (the sweep frame note). Pulling
+       det1 up while r is high is not built (it adds a port to the detector).
+     - make detector-law (lines "history"); sweep bench (trim_sweep_step and its mismatch
+       row); the dead time in the model (pending: model)
+   * - D5
+     - Candidate A's finger passes lose their gate drive at ss, 0 C, 1.08 V; the law was not
+       shown at either supply limit or at ff, 70 C.
+     - moderate
+     - Candidate dropped before it was run at 1.08 V; the first cut has no fingers and its
+       charge over supply and temperature is the row q_fire_pvt.
+     - trim bench over 1.08-1.32 V and 0-70 C at tt, ss and ff (q_fire_pvt)
+   * - D6
+     - At code 1111 stage 2's idle margin is some 41 mV, about 4 sigma of mismatch: past it
+       det2 sits high at idle and the neuron is held in reset.
+     - moderate
+     - Candidate dropped. For the first cut the sweep bench runs every code in 30 mismatch
+       samples; a neuron held tripped fires at the release and reads near 0 fC.
+     - sweep bench in mismatch (trim_sweep_step_mismatch)
+   * - D7
+     - Candidate A's fingers put about 1 pF of gate on vbp: slow start-up and settling.
+     - moderate
+     - Candidate dropped. With candidate A in the neuron, vbp moved by under 2 mV over four
+       frames of code changes (tt, a scratch copy of the sweep bench); its start-up was not run.
+     - powerup bench at every corner (for the neuron as it stands)
+   * - D8
+     - The law's range margin is not checked on the extracted core, nor at the sf and fs
+       corners.
+     - minor
+     - The extracted core is not drawn yet (S2). The specification's corners are typical,
+       slow and fast of process, supply and temperature; sf and fs are not among the
+       sign-off's corners, so no run is planned there.
+     - pending (core, core-extracted-rows)
+   * - D9
+     - Candidate A's crowbar may reach some 26 nA with mismatch at 1.32 V, and a trim bit's
+       edge kicks about 0.4 fC onto mem through a gate-line pass.
+     - minor
+     - The code changes only while mem is held (the search's phase 0 and the sweep bench's
+       reset). Candidate A drew 16-22 nA in its deck; the first cut's detector current is the
+       row below.
+     - detector bench at every corner and in mismatch (detector_current,
+       detector_current_mismatch; pending)
+   * - D10
+     - Candidate A's current fingers depart from the specification's detector (four
+       binary-weighted NMOS legs).
+     - minor
+     - Candidate dropped; the first cut keeps four binary-weighted NMOS legs that short
+       segments of its stack.
+     - none needed
+   * - P1
+     - The pin loop has least phase margin between some 0.3 and 3 nA (keeper faded, pin pole
+       below crossover), est. 19-42 degrees at 1 nA, and no step was run there.
+     - serious
+     - Confirmed. The mirror bench now steps 0.95 to 1.05 nA and 4.75 to 5.25 nA on a third
+       mirror, both edges, into the same figure: the turn-on of the 1 nA step overshoots 34.4 %
+       at tt, 42.1 % at ss_cold and 17.9 % at ff_hot, that of the 5 nA step 13.1 to 24.1 %
+       (pin-loop note). Not mended yet.
+     - mirror bench at every corner (pin_loop_stability; pending)
+   * - P2
+     - Start-up: the pins charge through the pass devices, and the mirror copies that charge
+       onto mem, some 54 fC at ff hot, which fires the neuron.
+     - serious
+     - The case of R3: the power-on hold holds the reset device and the latch's clear from the
+       start of the ramp until the bias has settled, and the mirror charges its pins before the
+       hold lets go.
+     - powerup bench at every corner (powerup_no_pulse, powerup_membrane,
+       powerup_membrane_late)
+   * - P3
+     - A 200 ns pulse of 50 nA dips the pin 59-94 mV; the fall lifts it 22-45 mV, which drains
+       over 5-20 us, so the mirror passes a little more charge per pulse.
+     - moderate
+     - The charge per burst is a row: the mirror bench compares the charge on mem with the
+       charge drawn at the end of a burst and 1 us later.
+     - mirror bench at every corner (mirror_burst_error); burst bench (four_inputs_after_idle)
+   * - P4
+     - At 200 nA the pass device's gate drive tops out at the pull-up's level and the pin may
+       sag at ff hot.
+     - moderate
+     - The pin's headroom at 200 nA is a row at every corner (sf and fs are not among the
+       sign-off's corners, D8).
+     - mirror bench at every corner (mirror_pin_headroom)
+   * - P5
+     - The start-up of vbn, vbs and keep is not shown.
+     - minor
+     - Shown by the power-up rows; the bias block's two-node vbn loop is not stepped at every
+       corner (pending: bias-vbn-loop).
+     - powerup bench at every corner; bias start-up note

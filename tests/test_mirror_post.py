@@ -22,6 +22,8 @@ EDGES = {
     "small200": (10e-6, 14e-6),
     "step50": (18e-6, 22e-6),
     "small_idle": (2e-6, 20e-6),
+    "small1": (2e-6, 12e-6),
+    "small5": (20e-6, 30e-6),
 }
 
 
@@ -92,13 +94,23 @@ class Steps(unittest.TestCase):
     def test_worst_in_either_order(self):
         calm = {"on": 0.0, "off": 0.0}
         first = self.run_case({"small50": {"on": 0.15, "off": 0.03}, "small_idle": {"on": 0.02, "off": 0.08},
-                               "small200": calm, "step50": calm})
+                               "small200": calm, "step50": calm, "small1": calm, "small5": calm})
         second = self.run_case({"small50": {"on": 0.03, "off": 0.15}, "small_idle": {"on": 0.08, "off": 0.02},
-                                "small200": calm, "step50": calm})
+                                "small200": calm, "step50": calm, "small1": calm, "small5": calm})
         self.assertAlmostEqual(mirror_post.worst(first), 15.0, delta=1.0)
         self.assertAlmostEqual(mirror_post.worst(second), 15.0, delta=1.0)
         self.assertAlmostEqual(second["small50"]["off"], 15.0, delta=1.0)
         self.assertLess(second["small50"]["on"], 4.0)
+
+    def test_low_current_pins_count(self):
+        calm = {"on": 0.0, "off": 0.0}
+        shapes = {name: calm for name in EDGES}
+        shapes["small1"] = {"on": 0.0, "off": 0.25}
+        shapes["small5"] = {"on": 0.12, "off": 0.0}
+        results = self.run_case(shapes)
+        self.assertAlmostEqual(results["small1"]["off"], 25.0, delta=1.0)
+        self.assertAlmostEqual(results["small5"]["on"], 12.0, delta=1.0)
+        self.assertAlmostEqual(mirror_post.worst(results), 25.0, delta=1.0)
 
     def test_no_ring(self):
         results = self.run_case({name: {"on": 0.0, "off": 0.0} for name in EDGES})

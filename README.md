@@ -114,7 +114,10 @@ On a fresh machine of this kind (ngspice 45, Yosys with read_slang, the IHP SG13
 27 C and 1.2 V), and `make powerup-late` runs the power-up with the reference brought late, which
 is outside CI. `make crossings` runs each block's shortest bench once at four crossings of the
 corners (slow and cold, fast and hot at low supply, and passives against transistors), also
-outside CI; `doc/crossings.md` holds its last results, misses included.
+outside CI; `doc/crossings.md` holds its last results, misses included. `make detector-law`
+runs the detector alone with the bias block and the latch at tt, ss and ff and 0, 27 and 70 C:
+switching point, crowbar and charge to fire for every code, also outside CI (`make -j3`, some
+5 min a point); the trim law notes in `doc/notes` hold its results.
 
 The project needs `signoff`, the machine's sign-off command. It judges every row of the
 specification from the benches here; the project writes no check of its own for what it checks.
@@ -136,7 +139,7 @@ the logic, stopped at the spike. Runs and core-minutes are from that `.ci/run`
 | trim | command (`benches/trim.py`) | the search at 27 C and 1.2 V from the supply ramp, then the charge to fire under 50 nA on the code found at the point's supply and temperature; at 27 C and 1.2 V at each process corner also the charge before trim, at code 1000 | 62 | 90.5 |
 | main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses round-robin over in1..in4, flowing before the release | 5 | 7.2 |
 | burst | command (`benches/main.py --after-idle`) | as main, the first pulse 1 ms after the release | 5 | 7.2 |
-| sweep | deck (`benches/sweep.sp`, post `benches/sweep_post.py`) | charge to fire for all 16 codes, one 4.5 us frame a code | 35 (12 stopped) | 38.1 |
+| sweep | deck (`benches/sweep.sp`, post `benches/sweep_post.py`) | charge to fire for all 16 codes, one 6 us frame a code (2 us of it reset) | 35 (12 stopped) | 38.1 |
 | detector | deck (`benches/detector.sp`, post `benches/detector_post.py`) | vdd_det current at codes 0000 and 0001 (the worst of the 16): switching point found, then 1 V/ms up to it and resting there | 35 (2 stopped) | 19.6 |
 | pulse | deck (`benches/pulse.sp`, post `benches/pulse_post.py`) | output pulse width into 100 fF, spikes per crossing | 35 | 12.4 |
 | mirror | deck (`benches/mirror.sp`, post `benches/mirror_post.py`) | burst after idle, gain over mem, idle error, pin headroom, pin steps (both edges, large and small) | 5 | 9.5 |

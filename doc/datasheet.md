@@ -10,7 +10,10 @@ figure here comes from a drawn or extracted layout: the core is not drawn yet.
 The four synaptic inputs draw current out of their pins; one summing mirror copies the total onto
 the membrane capacitor. When the membrane crosses the detector's switching point, the latch sets,
 the membrane is reset and a pulse of about 55 ns appears at `spike`. The delay then re-arms the
-latch once the detector has fallen back. A 1 nA leak empties an idle membrane. The charge to fire
+latch once the detector has fallen back. The membrane stays in reset until then: some 1 us after
+each spike (0.93-0.97 us at ff, 27 C, 1.2 V, sweep bench on the schematic; the sweep frame note),
+and input charge that arrives in that time is lost (some 50 fC at 50 nA), so the firing rate under
+a constant input carries this dead time. A 1 nA leak empties an idle membrane. The charge to fire
 is set by the 4-bit trim code, which the trim search finds at 27 C and 1.2 V.
 
 ## Pins
@@ -141,5 +144,7 @@ as XSPICE gates synthesised from that file by Yosys (`rouvel/gates.py`).
 
 Every row that is not met, and every part that is not built, is listed with its figure in
 `signoff/pending`. In short: the trim span covers about -22 % to +15 % of the charge at tt (the
-plan asks for +-35 %), so the search cannot reach the calibration charge at ss; the Verilog-A
+plan asks for +-35 %), so the search cannot reach the calibration charge at ss (three recorded
+attempts at the trim law, the trim law notes); the input pins' loops overshoot up to 42 % after a
+small step near 1 nA (the pin-loop note); the Verilog-A
 model, the drawn core and the trim search's own benches and flow are not built.

@@ -138,3 +138,23 @@ Under valgrind such a deck writes past the end of a 39,664-byte block during set
 mirror, and with no write when the XSPICE devices are taken out; the keeper-only netlist happens
 to survive it (no abort in two whole runs and 8 search runs at the CI's path). The figures of the
 damped mirror in the table above are from the mirror bench, which has no XSPICE device.
+
+## Steps near 1 and 5 nA
+An outside review of the pins (design review, P1) put the loop's least phase margin between
+some 0.3 and 3 nA: the keeper has faded there and the pin pole is already below crossover,
+and the bench stepped no current in that range. The mirror bench now has a third mirror whose
+first pin steps 0.95 to 1.05 nA and whose second steps 4.75 to 5.25 nA, both edges, in the same
+figure as the other steps. A `signoff sim` of the mirror bench at tt, ff_hot and ss_cold
+(schematic, the keeper-only mirror in cells/syn_mirror.spice) read:
+
+| corner  | 1 nA step, turn-on / release | 5 nA step, turn-on / release |
+|---------|------------------------------|------------------------------|
+| tt      | 34.4 / 12.3 %                | 24.1 / 6.3 %                 |
+| ss_cold | 42.1 / 13.4 %                | 19.7 / 4.3 %                 |
+| ff_hot  | 17.9 / 10.9 %                | 13.1 / 7.1 %                 |
+
+At tt the 1 nA pin dips 11.5 mV after the turn-on, then swings 3.9 mV past its settled level
+and takes some 15 us to settle. This is the worst edge of the mirror by a wide margin, and the
+row pin_loop_stability misses there at every corner run. The damped mirror of the section above
+was not run at these steps. Not mended yet: the damper and keeper have to be sized again for this
+range, and the damped mirror waits on the search decks' heap write in any case (pending).
