@@ -3,8 +3,11 @@
 .subckt latch vdd vdd_det vss vbp det2 r q qb
 
 * SET SIDE, qb = NOR(det2, q) on vdd_det
-* starve 3 nA, set by width at the vbp master's length (2u/10u at 10 nA)
-xstarve  vdd_det vbp  sp1    vdd_det sg13_lv_pmos w=0.6u l=10u
+* starve 1.5 nA: 0.6u at twice the master's length (2u/10u at 10 nA). With det2 at mid-level
+* on the switching point the NOR's current counts in the detector's crowbar; 1.5 nA still holds
+* qb against the off set pull-downs' leakage, and while r is high qb is lifted by the clear
+* device, not by the starve.
+xstarve  vdd_det vbp  sp1    vdd_det sg13_lv_pmos w=0.6u l=20u
 xpset    sp1     det2 sp2    vdd_det sg13_lv_pmos w=0.3u l=0.13u
 xpq      sp2     q    qb     vdd_det sg13_lv_pmos w=0.3u l=0.13u
 * small det2 gates keep the detector load near 1 fF

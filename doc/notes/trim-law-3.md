@@ -179,7 +179,8 @@ codes 0000, 1000 and 1111 need 208, 169 and 133 fC at tt, 27 C. At ff, 70 C code
 charge is 106.8 fC, so the search cannot bring ss to 100 fC.
 
 The sweep bench in the neuron at 27 C, 1.2 V (`signoff sim signoff/neuron.toml sweep --corner
-tt,ss,ff --samples 0 --at vdd=1.2 --at temp=27`, 6 us frames, schematic):
+tt,ss,ff --samples 0 --at vdd=1.2 --at temp=27`, 6 us frames, schematic, with the latch's
+starve still at 3 nA; the crowbar note's 1.5 nA moved the tt law by about 1 fC):
 
 | corner | law, codes 0000 to 1111 (fC) |
 |---|---|
