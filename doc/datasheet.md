@@ -91,7 +91,8 @@ The two plots are drawn by `doc/plots.py` from the records of that run.
 ## Static current of each block
 
 The neuron idle at tt (1.2 V, 27 C), code 1000, 40 to 60 us after the release of reset, each
-block on its own ammeter (`make currents`, `benches/currents.sp`, schematic of commit 3534b27).
+block on its own ammeter (`make currents`, `benches/currents.sp`, schematic of commit de34939; commit
+3534b27 gave the same figures before the latch's starve was halved, since it draws nothing at idle).
 The supply row above adds the firing at 1 kHz to this.
 
 | block | current (nA) | what draws it |
@@ -99,7 +100,7 @@ The supply row above adds the firing at 1 kHz to this.
 | bias, with iref | 28.7 | the 10 nA reference, its PMOS master and the branches for vbn, vbs and the cascode bias |
 | summing mirror | 29.1 | four regulated pins (a 4-5 nA tail each), their standing sinks and the keeper reference |
 | core on vdd | 12.4 | the delay's 10 nA local reference, the power-on hold's timer and the logic's leakage |
-| core on vdd_det | 22.2 | the detector's two stage currents (14 and 8 nA) and the latch's set-side starve |
+| core on vdd_det | 22.2 | the detector's two stage currents (14 and 8 nA); the latch's set-side starve (1.5 nA) is off at idle |
 | total from vdd | 92.4 | |
 
 The leak sink carries only what the idle mirror delivers to mem (under 0.1 nA, mirror bench)
