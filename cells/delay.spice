@@ -15,8 +15,12 @@ xnfire   fire  idle vss   vss sg13_lv_nmos w=0.4u l=0.13u
 * would put enough drain capacitance on cd to exceed the width by itself.
 * A 10 nA copy from vbp feeds a short local diode instead; this branch is the
 * delay's only current at rest. vbn is not used.
+* The diode is two 2u/4u in series, one 1u/4u sink finger in W/L with four times its area:
+* the diode's threshold sets the copy to every sink finger, and at 1u/4u its mismatch alone
+* spread the pulse width by some 6 % (one sigma); the fingers average theirs over ten.
 xpfeed   vloc  vbp  vdd   vdd sg13_lv_pmos w=2.3u l=10u
-xndiode  vloc  vloc vss   vss sg13_lv_nmos w=1u l=4u
+xndiode1 vloc  vloc dmid  vss sg13_lv_nmos w=2u l=4u
+xndiode2 dmid  vloc vss   vss sg13_lv_nmos w=2u l=4u
 
 * LOCAL DECOUPLING
 * The sink's source step and drain ramp couple about 2 fC into vloc, and in
@@ -86,6 +90,7 @@ xwip1     ip1    vss cparasitic c=1f
 xwsink    sink   vss cparasitic c=1f
 xwsd      sd     vss cparasitic c=1f
 xwsu      su     vss cparasitic c=1f
+xwdmid    dmid   vss cparasitic c=1f
 xwrl      rl     vss cparasitic c=1f
 xwhm      hm     vss cparasitic c=1f
 xwhu      hu     vss cparasitic c=1f

@@ -4,7 +4,7 @@ Rouvel is a trimmed integrate-and-fire neuron macro on IHP SG13G2 (sg13_lv MOS a
 1.2 V) for the input layer of a neuromorphic inference accelerator. Four synaptic inputs are
 summed by one PMOS mirror onto a MIM membrane; a two-stage current-starved detector, whose
 switching point is an NMOS gate voltage set from a 10 nA reference and trimmed by four bits, fires
-a clear-dominant latch; a delay on a MIM gives the 55 ns output pulse and re-arms the latch; a
+a clear-dominant latch; a delay on a MIM gives the 60 ns output pulse and re-arms the latch; a
 power-on hold keeps the membrane and the latch cleared until the bias has settled. A synthesisable
 SystemVerilog search sets the trim code by successive approximation so that the neuron fires on
 100 fC at 27 C and 1.2 V.

@@ -9,7 +9,7 @@ figure here comes from a drawn or extracted layout: the core is not drawn yet.
 
 The four synaptic inputs draw current out of their pins; one summing mirror copies the total onto
 the membrane capacitor. When the membrane crosses the detector's switching point, the latch sets,
-the membrane is reset and a pulse of about 55 ns appears at `spike`. The delay then re-arms the
+the membrane is reset and a pulse of about 60 ns appears at `spike`. The delay then re-arms the
 latch once the detector has fallen back. The membrane stays in reset until then: some 1 us after
 each spike (0.93-0.97 us at ff, 27 C, 1.2 V, sweep bench on the schematic; the sweep frame note),
 and input charge that arrives in that time is lost (some 50 fC at 50 nA), so the firing rate under
