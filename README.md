@@ -47,9 +47,8 @@ with the best figure of each row that is missed.
 ## Results
 
 From `.ci/run` (`make test`, which runs `signoff run signoff/neuron.toml`) on a clean clone of
-commit ef04502, with an empty HOME, on this machine's 8 cores: 23 min 41 s, 186.4 core-minutes,
-ending SIGNOFF OPEN. A whole sign-off of the same circuits and benches (commit d7dbbbd) gave the
-same table; the table is that run's `spec/table.md`. Every figure is from the
+commit CIHASH, with an empty HOME, on this machine's 8 cores: CITIME, CICORE core-minutes,
+ending CIVERDICT. The table is that run's `spec/table.md`. Every figure is from the
 schematic: the leaf cells `cells/*.spice` with `cells/core.spice` and `cells/neuron.spice`; no
 layout is drawn yet. "Worst" is the figure nearest its limit over the runs of the row, "Where"
 the corner, supply, temperature or mismatch sample that gave it. A row marked missed or not
@@ -57,30 +56,30 @@ measured stands on `signoff/pending` with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Charge to fire after the trim search, 27 C and 1.2 V, every process corner | at least 95, at most 105 | 114.84 | fC | ss temp=27 vdd=1.2 | 97.989 | 114.84 | missed on the schematic |
-| Charge to fire after the trim search, 27 C and 1.2 V, fixed-seed mismatch at typical | at least 95, at most 105 | 95.775 | fC | tt temp=27 vdd=1.2 sample 12 | 95.775 | 101.08 | met on the schematic |
-| Charge to fire before trim, at the code where the search starts (reported, binds nothing) | no limit | 108.94 | fC | tt temp=27 vdd=1.2 | 81.847 | 140.4 | measured on the schematic (stretch) |
-| Charge to fire with the code found at 27 C and 1.2 V, over 1.08 to 1.32 V and 0 to 70 C | at least 80, at most 120 | 120.17 | fC | ss temp=0 vdd=1.32 | 89.234 | 120.17 | missed on the schematic |
-| Stretch: charge to fire within 10% over supply and temperature on the code found at 27 C and 1.2 V | at least 90, at most 110 | 120.17 | fC | ss temp=0 vdd=1.32 | 89.234 | 120.17 | missed on the schematic (stretch) |
+| Charge to fire after the trim search, 27 C and 1.2 V, every process corner | at least 95, at most 105 | 114.96 | fC | ss temp=27 vdd=1.2 | 98.314 | 114.96 | missed on the schematic |
+| Charge to fire after the trim search, 27 C and 1.2 V, fixed-seed mismatch at typical | at least 95, at most 105 |  | fC |  |  |  | not measured |
+| Charge to fire before trim, at the code where the search starts (reported, binds nothing) | no limit | 109.2 | fC | tt temp=27 vdd=1.2 | 81.854 | 140.51 | measured on the schematic (stretch) |
+| Charge to fire with the code found at 27 C and 1.2 V, over 1.08 to 1.32 V and 0 to 70 C | at least 80, at most 120 | 120.19 | fC | ss temp=0 vdd=1.32 | 89.218 | 120.19 | missed on the schematic |
+| Stretch: charge to fire within 10% over supply and temperature on the code found at 27 C and 1.2 V | at least 90, at most 110 | 120.19 | fC | ss temp=0 vdd=1.32 | 89.218 | 120.19 | missed on the schematic (stretch) |
 | Largest change of charge to fire between adjacent codes, in % of 100 fC (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 | Largest change of charge to fire between adjacent codes, fixed-seed mismatch at typical (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 | Lowest charge to fire over the 16 codes (reported) | no limit |  | fC |  |  |  | not measured (stretch) |
 | Highest charge to fire over the 16 codes (reported) | no limit |  | fC |  |  |  | not measured (stretch) |
-| Whole circuit, trim logic acting: charge to fire from 50 nA, 200 ns pulses over the four inputs, at typical | at least 90, at most 110 | 104.07 | fC | tt | 104.07 | 104.07 | met on the schematic |
-| Whole circuit, trim logic acting: charge to fire from 50 nA, 200 ns pulses over the four inputs | at least 80, at most 120 | 127.48 | fC | ss_cold | 104.07 | 127.48 | missed on the schematic |
+| Whole circuit, trim logic acting: charge to fire from 50 nA, 200 ns pulses over the four inputs, at typical | at least 90, at most 110 | 104.02 | fC | tt | 104.02 | 104.02 | met on the schematic |
+| Whole circuit, trim logic acting: charge to fire from 50 nA, 200 ns pulses over the four inputs | at least 80, at most 120 | 127.37 | fC | ss_cold | 104.02 | 127.37 | missed on the schematic |
 | Largest current drawn by the detector and the latch set input, membrane ramp 1 V/ms then rest at threshold, worst trim code | at most 30 |  | nA |  |  |  | not measured |
 | The same, in fixed-seed mismatch at typical | at most 30 |  | nA |  |  |  | not measured |
 | Smallest leak current over membrane voltages 0.1 to 0.5 V (schematic) | at least 0.7 | 0.8942 | nA | ss_cold | 0.8942 | 1.1086 | met on the schematic |
 | Largest leak current over membrane voltages 0.1 to 0.5 V (schematic) | at most 1.3 | 1.1777 | nA | ff_hot | 0.92498 | 1.1777 | met on the schematic |
 | Smallest leak current, fixed-seed mismatch at typical (schematic) | at least 0.7 | 0.76326 | nA | tt sample 6 | 0.76326 | 1.1893 | met on the schematic |
 | Largest leak current, fixed-seed mismatch at typical (schematic) | at most 1.3 | 1.2425 | nA | tt sample 28 | 0.79593 | 1.2425 | met on the schematic |
-| Output pulse width at half supply into 100 fF | at least 35, at most 75 | 49.39 | ns | ff_hot | 49.39 | 59.87 | met on the schematic |
-| Output pulse width into 100 fF, fixed-seed mismatch at typical | at least 35, at most 75 | 74.84 | ns | tt sample 6 | 44.9 | 74.84 | met on the schematic |
+| Output pulse width at half supply into 100 fF | at least 35, at most 75 | 65.52 | ns | ss_cold | 47.76 | 65.52 | met on the schematic |
+| Output pulse width into 100 fF, fixed-seed mismatch at typical | at least 35, at most 75 |  | ns |  |  |  | not measured |
 | Highest output voltage during the 10 us supply ramp and the 5 us after it (no output pulse) | at most 0.12 | 0.023569 | V | ss_cold | 0.015634 | 0.023569 | met on the schematic |
-| Membrane voltage 5 us after the supply ramp ends | at most 0.05 | 1.7258e-05 | V | tt | 1.2514e-06 | 1.7258e-05 | met on the schematic |
-| Supply current averaged over 1 kHz firing, VDD pin plus reference | at most 150 | 103.53 | nA | tt | 103.53 | 103.53 | met on the schematic |
-| Stretch: supply current averaged over 1 kHz firing | at most 80 | 103.53 | nA | tt | 103.53 | 103.53 | missed on the schematic (stretch) |
-| Largest overshoot of an input pin's level after a step of its current, both edges, large and small steps, each pin's regulating loop (stability) | at most 10 | 19.07 | % | ff_hot | 0.4189 | 19.07 | missed on the schematic |
+| Membrane voltage 5 us after the supply ramp ends | at most 0.05 | 1.5777e-05 | V | ss | 1.8146e-06 | 1.5777e-05 | met on the schematic |
+| Supply current averaged over 1 kHz firing, VDD pin plus reference | at most 150 | 103.46 | nA | tt | 103.46 | 103.46 | met on the schematic |
+| Stretch: supply current averaged over 1 kHz firing | at most 80 | 103.46 | nA | tt | 103.46 | 103.46 | missed on the schematic (stretch) |
+| Largest overshoot of an input pin's level after a step of its current, both edges, large and small steps, each pin's regulating loop (stability) | at most 10 | 42.05 | % | ss_cold | 19.07 | 42.05 | missed on the schematic |
 | Worst firing-rate error of the model against the transistors at mean inputs of 5, 10, 15, 20 and 25 nA; parameters from block runs at the same corner | at most 5 |  | % |  |  |  | not measured |
 | Failures of the trim search's self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Frames the trim search takes to reach its code on its bench | at most 4 |  |  |  |  |  | not measured |
@@ -90,15 +89,16 @@ measured stands on `signoff/pending` with its reason.
 | Hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Setup slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Whole circuit, trim logic acting: charge to fire from 50 nA, 200 ns pulses over the four inputs, first pulse after 1 ms of idle with reset released | at least 80, at most 120 | 128.4 | fC | ss_cold | 104.74 | 128.4 | missed on the schematic |
+| Whole circuit, trim logic acting: charge to fire from 50 nA, 200 ns pulses over the four inputs, first pulse after 1 ms of idle with reset released | at least 80, at most 120 |  | fC |  |  |  | not measured |
 | Output pulses for one crossing of the switching point | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Output pulses in an idle millisecond after the release of reset | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Output pulses for a burst of 12 pulses of 50 nA, 200 ns (120 fC) after an idle millisecond | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Time from the release of the power-on hold to the trim search's first trial, start asserted 2 us into the supply ramp | at least 0 | 18.466 | us | ss | 18.466 | 22.891 | met on the schematic |
-| Highest membrane voltage from 35 to 60 us after the start of the supply ramp, after the hold has let go, idle inputs | at most 0.05 | 0.020905 | V | ff_hot | 0.00030554 | 0.020905 | met on the schematic |
-| Charge into mem at the end of a 12-pulse burst after idle, against the charge sent, in % of the sent charge | at least -2, at most 2 | -1.6179 | % | ff_hot | -1.6179 | 0.48131 | met on the schematic |
+| Time from the release of the power-on hold to the trim search's first trial, start asserted 2 us into the supply ramp | at least 0 | 17.843 | us | ss | 17.843 | 22.49 | met on the schematic |
+| Highest membrane voltage from 35 to 60 us after the start of the supply ramp, after the hold has let go, idle inputs | at most 0.05 | 0.020679 | V | ff_hot | 0.00031022 | 0.020679 | met on the schematic |
+| Charge into mem at the end of a 12-pulse burst after idle, against the charge sent, in % of the sent charge | at least -2, at most 2 | -1.6179 | % | ff_hot | -1.6179 | 0.48163 | met on the schematic |
+| Charge into mem at the end of a 12-pulse burst after idle, against the charge sent, in % of the sent charge, at ff, 70 C and 1.08 V | at least -2, at most 2 | -2.412 | % | ff_hot temp=70 vdd=1.08 | -2.412 | -2.412 | missed on the schematic |
 | Largest gain error of the mirror for mem from 0 to 0.6 V | at least -2, at most 2 | 0.61194 | % | ff_hot | 0.38351 | 0.61194 | met on the schematic |
-| Current the idle mirror delivers to mem, its standing current cancelled | at most 0.1 | 0.076842 | nA | ff_hot | 0.017566 | 0.076842 | met on the schematic |
+| Current the idle mirror delivers to mem, its standing current cancelled | at most 0.1 | 0.076843 | nA | ff_hot | 0.017566 | 0.076843 | met on the schematic |
 | Pin voltage with 200 nA in all (headroom for the synapse sinks) | at least 0.3 | 0.36013 | V | ss_cold | 0.36013 | 0.85079 | met on the schematic |
 
 ## Set-up and commands
@@ -136,17 +136,17 @@ the logic, stopped at the spike. Runs and core-minutes are from that `.ci/run`
 
 | bench | kind | what it measures | runs | core-minutes |
 |---|---|---|---|---|
-| trim | command (`benches/trim.py`) | the search at 27 C and 1.2 V from the supply ramp, then the charge to fire under 50 nA on the code found at the point's supply and temperature; at 27 C and 1.2 V at each process corner also the charge before trim, at code 1000 | 62 | 90.5 |
-| main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses round-robin over in1..in4, flowing before the release | 5 | 7.2 |
-| burst | command (`benches/main.py --after-idle`) | as main, the first pulse 1 ms after the release | 5 | 7.2 |
-| sweep | deck (`benches/sweep.sp`, post `benches/sweep_post.py`) | charge to fire for all 16 codes, one 6 us frame a code (2 us of it reset) | 35 (12 stopped) | 38.1 |
-| detector | deck (`benches/detector.sp`, post `benches/detector_post.py`) | vdd_det current at codes 0000 and 0001 (the worst of the 16): switching point found, then 1 V/ms up to it and resting there | 35 (2 stopped) | 19.6 |
-| pulse | deck (`benches/pulse.sp`, post `benches/pulse_post.py`) | output pulse width into 100 fF, spikes per crossing | 35 | 12.4 |
-| mirror | deck (`benches/mirror.sp`, post `benches/mirror_post.py`) | burst after idle, gain over mem, idle error, pin headroom, pin steps (both edges, large and small) | 5 | 9.5 |
-| powerup | deck (`benches/powerup.sp`) | 10 us ramp from nothing, run to 60 us: output peak, mem at 15 us and from 35 to 60 us | 5 | 1.1 |
+| trim | command (`benches/trim.py`) | the search at 27 C and 1.2 V from the supply ramp, then the charge to fire under 50 nA on the code found at the point's supply and temperature; at 27 C and 1.2 V at each process corner also the charge before trim, at code 1000 | 62 (3 stopped) | 73.7 |
+| main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses round-robin over in1..in4, flowing before the release | 5 | 5.4 |
+| burst | command (`benches/main.py --after-idle`) | as main, the first pulse 1 ms after the release | 5 (1 stopped) | 6.5 |
+| sweep | deck (`benches/sweep.sp`, post `benches/sweep_post.py`) | charge to fire for all 16 codes, one 6 us frame a code (2 us of it reset) | 35 (8 stopped) | 33.2 |
+| detector | deck (`benches/detector.sp`, post `benches/detector_post.py`) | vdd_det current at codes 0000 and 0001 (the worst of the 16): switching point found, then 1 V/ms up to it and resting there | 35 (2 stopped) | 15.5 |
+| pulse | deck (`benches/pulse.sp`, post `benches/pulse_post.py`) | output pulse width into 100 fF, spikes per crossing | 35 (1 stopped) | 10.0 |
+| mirror | deck (`benches/mirror.sp`, post `benches/mirror_post.py`) | burst after idle, gain over mem, idle error, pin headroom, pin steps (both edges, large and small, and steps near 1 and 5 nA on a third mirror) | 6 | 15.0 |
+| powerup | deck (`benches/powerup.sp`) | 10 us ramp from nothing, run to 60 us: output peak, mem at 15 us and from 35 to 60 us | 5 | 1.0 |
 | supply | deck (`benches/supply.sp`, post `benches/supply_post.py`) | average supply current over a millisecond with one 12-pulse burst, spikes idle and per burst | 1 | 0.7 |
 | leak | deck (`benches/leak.sp`) | leak current for mem 0.1-0.5 V (DC) | 35 | 0.2 |
-| all | | | 223 | 186.4 |
+| all |  |  | 224 (15 stopped) | 161.2 |
 
 Every transient bench starts the circuit from a 10 us supply ramp with nothing charged (`uic`):
 ngspice finds no reliable DC operating point for the nA bias. Reset is released 30 us after the
