@@ -103,33 +103,38 @@ currents:
 	signoff sim $(CURRENTS_CONFIG) currents --corner tt --samples 0 --out build/signoff/currents
 
 # Detector trim law at tt, ss and ff, 0, 27 and 70 C, 1.2 V (outside CI): switching point,
-# stage currents, charge to fire for all 16 codes and the charge after a frame reset, a plain
-# ngspice run a point. Each point has its own directory with the kit's corner header and the
-# sign-off's solver init; make -j3 runs three points at once. DETECTOR and MIM_SIDE choose the
-# detector and the membrane MIM: the neuron's by default, or the third trim-law attempt's
-# candidate with DETECTOR=doc/notes/trim-law-3-detector.spice MIM_SIDE=7.8u LAW_DIR=build/law3.
-PDK_ROOT ?= /opt/pdk
-KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-KIT_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+# stage currents, charge to fire for all 16 codes, at 200 nA, and after a frame reset, by the
+# sign-off's sim command (benches/detector_law.sp, one run a point, LAW_JOBS at once). The config
+# is written here: the project's solver options and a library of bias, detector and latch copied
+# into LAW_DIR/cells, so that DETECTOR and MIM_SIDE choose the detector and the membrane MIM: the
+# neuron's by default, or the third trim-law attempt's candidate with
+# DETECTOR=doc/notes/trim-law-3-detector.spice MIM_SIDE=7.8u LAW_DIR=build/law3. The history runs'
+# measures of det2's fall and second rise may find nothing (a detector still tripped at the
+# release): the deck prints those figures negative, so they are listed as may_fail.
 DETECTOR ?= cells/detector.spice
 MIM_SIDE ?= 9.7u
-LAW_POINTS := tt_27 ss_27 ff_27 tt_0 ss_0 ff_0 tt_70 ss_70 ff_70
 LAW_DIR ?= build/detector_law
-passives = $(if $(filter tt,$(1)),typ,$(if $(filter ss,$(1)),wcs,bcs))
+LAW_JOBS ?= 8
+LAW_LINES := ^(law|charge|fast|history) 
 
-detector-law: $(foreach p,$(LAW_POINTS),$(LAW_DIR)/$(p)/law.txt)
-	@for p in $(LAW_POINTS); do echo "== $$p"; cat $(LAW_DIR)/$$p/law.txt; done
-
-$(LAW_DIR)/%/law.txt: benches/detector_law.sp benches/lib/synapse.sp $(DETECTOR) cells/bias.spice cells/latch.spice
-	@mkdir -p $(@D)
-	$(eval corner := $(word 1,$(subst _, ,$*)))
-	$(eval temp := $(word 2,$(subst _, ,$*)))
-	printf '* $(corner), 1.2 V, $(temp) C\n.lib $(KIT_MODELS)/cornerMOSlv.lib mos_$(corner)\n.lib $(KIT_MODELS)/cornerMOShv.lib mos_$(corner)\n.lib $(KIT_MODELS)/cornerRES.lib res_$(call passives,$(corner))\n.lib $(KIT_MODELS)/cornerCAP.lib cap_$(call passives,$(corner))\n.lib $(KIT_MODELS)/cornerHBT.lib hbt_$(call passives,$(corner))\n.lib $(KIT_MODELS)/cornerDIO.lib dio_tt\n.temp $(temp)\n.param vdd=1.2\n.param mim_side=$(MIM_SIDE)\n.include $(CURDIR)/$(DETECTOR)\n' > $(@D)/header.spice
-	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi $(KIT_OSDI)/mosvar.osdi\nosdi $(KIT_OSDI)/psp103.osdi\nosdi $(KIT_OSDI)/psp103_nqs.osdi\nosdi $(KIT_OSDI)/r3_cmc.osdi\n' > $(@D)/.spiceinit
-	cd $(@D) && ngspice -b $(CURDIR)/benches/detector_law.sp > law.log 2>&1
-	grep -E '^(law|charge|fast|history) ' $(@D)/law.log > $@
-	@test $$(grep -cE '^charge code [0-9]+ q_fc [0-9.]+ ' $@) -eq 16 || { echo "$@: the charge runs did not all finish"; rm $@; exit 1; }
-	@test $$(grep -cE '^history code [0-9]+ q1_fc [0-9.]+ q2_fc -?[0-9.]+ ' $@) -eq 3 || { echo "$@: the history runs did not all finish"; rm $@; exit 1; }
+detector-law:
+	rm -rf $(LAW_DIR) && mkdir -p $(LAW_DIR)/cells
+	cp cells/bias.spice cells/latch.spice $(LAW_DIR)/cells/
+	cp $(DETECTOR) $(LAW_DIR)/cells/detector.spice
+	{ printf 'include = "signoff/neuron.limits.toml"\n\n[vars]\ncells = "cells"\n\n[spice]\n'; \
+	  grep '^options = ' $(CONFIG); \
+	  printf '\n[library]\ncells = ["bias", "detector", "latch"]\nschematic = "$$cells/{cell}.spice"\n\n'; \
+	  printf '[[bench]]\nname = "detector_law"\ndeck = "benches/detector_law.sp"\ncell = ["bias", "detector", "latch"]\n'; \
+	  printf 'may_fail = ["fall_s", "second_s"]\n'; \
+	} > $(LAW_DIR)/law.toml
+	signoff sim $(LAW_DIR)/law.toml detector_law -D cells=$(LAW_DIR)/cells --corner tt,ss,ff --samples 0 \
+	  --at vdd=1.2 --at temp=0,27,70 --at mim_side=$(MIM_SIDE) -j $(LAW_JOBS) --out $(LAW_DIR)/signoff
+	@status=0; for run in $(LAW_DIR)/signoff/spec/detector_law/*/; do \
+	  point=$$(basename $$run); grep -E '$(LAW_LINES)' $$run/run.log > $(LAW_DIR)/$$point.txt || true; \
+	  test $$(grep -cE '^charge code [0-9]+ q_fc [0-9.]+ ' $(LAW_DIR)/$$point.txt) -eq 16 || { echo "$$point: the charge runs did not all finish"; status=1; }; \
+	  test $$(grep -cE '^history code [0-9]+ q1_fc [0-9.]+ q2_fc -?[0-9.]+ ' $(LAW_DIR)/$$point.txt) -eq 3 || { echo "$$point: the history runs did not all finish"; status=1; }; \
+	  echo "== $$point"; cat $(LAW_DIR)/$$point.txt; \
+	done; test $$(ls $(LAW_DIR)/signoff/spec/detector_law | wc -l) -eq 9 || { echo "not 9 points"; status=1; }; exit $$status
 
 # The datasheet's plots from the last sign-off run (needs matplotlib: pip install matplotlib)
 plots:

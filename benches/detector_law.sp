@@ -1,20 +1,26 @@
 Rouvel detector trim law: switching point, stage currents and charge to fire against code
 
-* header.spice in the working directory sets the corner, temperature and vdd, includes the
-* detector under test and sets the MIM's side (make detector-law writes one for each point, with
-* DETECTOR and MIM_SIDE from the make line; by hand, copy one from build/detector_law/).
-.include header.spice
-.include lib/synapse.sp
+* Run by the sign-off's sim command (make detector-law): it supplies the corner, temperature,
+* vdd, the cells and mim_side, the membrane MIM's side (--at mim_side=..., 9.7u in the neuron).
+* The detector is the library's, or the third trim-law attempt's candidate where make points the
+* library at a copy of it.
 .include ../cells/bias.spice
+.include ../cells/detector.spice
 .include ../cells/latch.spice
+.include lib/synapse.sp
 
+* SOLVER: the project's options with reltol 1e-4, as the detector bench, for the slow ramps, and
+* a gmin of 1e-15 S in place of ngspice's 1e-12 S: the deck reads the detector's input leakage,
+* some 10 to 60 pA, and each device's gmin shunt would add about 0.3 pA at 0.3 V.
 .option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15
 
 * MEMBRANE FOR THE CHARGE RUNS
-* The MIM's side (mim_side, from the header) as in the neuron's core, and 42 fF for the rest of
+* The MIM's side (mim_side, set by the sign-off's --at) as in the neuron's core, and 42 fF for the rest of
 * mem in the neuron (mirror output, leak, reset pair, wire). With the first cut's detector and
-* its 9.7u MIM this gave 127, 109 and 84 fC at codes 0000, 1000 and 1111 at tt against 127.2,
-* 110.4 and 85.8 fC in the sweep bench. The input is the mirror's output, a current source. det2
+* its 9.7u MIM this gave 128.8, 111.3 and 85.7 fC at codes 0000, 1000 and 1111 at tt, 27 C,
+* against 124.4, 109.2 and 84.9 fC in the sweep bench (trim law note, attempt 3). The input
+* stands for the mirror's output, whose current moves by under 1 % for mem from 0 to 0.6 V (row
+* mirror_gain_error): a current source with a 1 ns edge. det2
 * is loaded by the latch, its next stage, on a supply of its own (vlatch) so that the vdd_det
 * current read below is the detector's alone; r is held low, so the latch sets and stays set.
 .param rest=42f

@@ -89,9 +89,9 @@ case.
      - risk
      - Not fixed. Three recorded attempts (the first cut; a side leg; candidate A, segments on
        their own gate lines with current fingers). The first cut reaches about -22 % to +15 %
-       at tt with steps under 6 fC, so ss cannot reach 97 fC. Candidate A spans 121 to 65 fC
-       at tt in the detector's own deck, but in the neuron its law is not monotonic (floating
-       stack nodes pushed below vss by the reset). See the trim law notes in ``doc/notes``.
+       at tt with steps under 6 fC, so ss cannot reach 97 fC. Candidate A spans 128 to 69 fC
+       at tt in the detector's own deck, but its law is not monotonic there at seven of nine
+       points nor in the neuron (floating stack nodes pushed below vss by the reset). See the trim law notes in ``doc/notes``.
      - sweep bench at every corner and in mismatch (trim_sweep_step); q_fire_trimmed at
        ss and ff (pending)
    * - S1
@@ -204,9 +204,9 @@ case.
        under 200 ns pulses; the trim span at 200 nA is twice that at 50 nA.
      - serious
      - Confirmed on both detectors (make detector-law, detector alone): candidate A needs
-       222, 166 and 116 fC under 200 nA at codes 0000, 1000 and 1111 at tt (121, 94 and 65 fC
-       under 50 nA); the first cut 208, 169 and 133 fC (124, 106 and 81 fC), its t_det at
-       50 nA 0.48-0.74 us. No row binds the charge at 200 nA; the rows under 50 nA pulses
+       230, 174 and 130 fC under 200 nA at codes 0000, 1000 and 1111 at tt (128, 99 and 69 fC
+       under 50 nA); the first cut 219, 183 and 147 fC (129, 111 and 86 fC), its t_det at
+       50 nA 0.57-0.81 us. No row binds the charge at 200 nA; the rows under 50 nA pulses
        (four_inputs) and the trimmed charge under 50 nA are met at tt. A faster detector is
        not built: the model is to carry Q(I) = Q_sw + I t_det.
      - make detector-law (lines "fast"); main bench (four_inputs_tt, four_inputs); the
@@ -224,7 +224,7 @@ case.
      - A binary search errs by up to one step on one side: with steps up to 5.2 fC a code
        can land at -5.2 %.
      - moderate
-     - Not mended: the first cut's steps that touch 95-105 fC are 2.3-4.2 fC at tt (detector deck),
+     - Not mended: the first cut's steps that touch 95-105 fC are 2.6-4.7 fC at tt (detector deck),
        and the rows measure the landed charge at every corner and in 30 samples; a half-step
        later sampling instant is the mend if a sample lands beyond 5 %.
      - trim bench (q_fire_trimmed, q_fire_trimmed_mismatch)
@@ -235,8 +235,9 @@ case.
      - moderate
      - Confirmed. Candidate A: the reset's fall on mem pushed the inner nodes 40-90 mV below
        vss, codes with bit 0 high read 15-20 fC low in the neuron, and a 0.5 us reset after a
-       spike left the next charge 11.5 fC (code 0000) and 7.4 fC (code 1000) low at tt; the
-       candidate was dropped. First cut: the same runs give at most 3.0 fC at tt, ss and ff (27 C), but the hold after a
+       spike left the next charge 20.6 fC (code 0000) and 11.5 fC (code 1000) low at tt; the
+       candidate was dropped. First cut: the same runs give at most 3.6 fC at tt, ss and ff
+       (27 C), but the hold after a
        spike lasts 0.93-0.97 us at ff and ran past the sweep bench's next release, which read
        codes up to 20 fC high; the sweep's reset is now 2 us (the sweep frame note). Pulling
        det1 up while r is high is not built (it adds a port to the detector).
@@ -275,7 +276,7 @@ case.
        edge kicks about 0.4 fC onto mem through a gate-line pass.
      - minor
      - The code changes only while mem is held (the search's phase 0 and the sweep bench's
-       reset). Candidate A drew 16-22 nA in its deck; the first cut's detector current is the
+       reset). Candidate A drew at most 18.8 nA at tt and 22.4 nA at ff, 70 C in its deck; the first cut's detector current is the
        row below.
      - detector bench at every corner and in mismatch (detector_current,
        detector_current_mismatch; pending)

@@ -115,9 +115,10 @@ On a fresh machine of this kind (ngspice 45, Yosys with read_slang, the IHP SG13
 is outside CI. `make crossings` runs each block's shortest bench once at four crossings of the
 corners (slow and cold, fast and hot at low supply, and passives against transistors), also
 outside CI; `doc/crossings.md` holds its last results, misses included. `make detector-law`
-runs the detector alone with the bias block and the latch at tt, ss and ff and 0, 27 and 70 C:
-switching point, crowbar and charge to fire for every code, also outside CI (`make -j3`, some
-5 min a point); the trim law notes in `doc/notes` hold its results.
+runs the detector alone with the bias block and the latch at tt, ss and ff and 0, 27 and 70 C
+through `signoff sim` (benches/detector_law.sp): switching point, crowbar and charge to fire for
+every code, also outside CI (some 2 to 4 min a point on one core, LAW_JOBS points at once); the
+trim law notes in `doc/notes` hold its results.
 
 The project needs `signoff`, the machine's sign-off command. It judges every row of the
 specification from the benches here; the project writes no check of its own for what it checks.

@@ -13,7 +13,7 @@ stack's N·I, and N·I spanned a ratio of 7.4 where ss to ff needs some 68 (the 
 note). Candidate A changed what the legs act on, on two counts:
 
 - Gate charge on mem. A 64-unit stack of 0.15u/1u units: 16 base units always on mem, and
-  segments of 8, 16, 24 and 0-8 units below them, each on its own gate line. While a bit is low
+  segments of 3, 6, 12 and 27 units below them (bits 0 to 3), each on its own gate line. While a bit is low
   its segment's gates are on mem; while it is high the segment is shorted by its NMOS leg and its
   gates sit at vss. The active length then sets both the switching point and the gate charge that
   the input has to supply, and the charge to fire grows almost linearly with the active length.
@@ -30,75 +30,81 @@ detector parts (design review, D10).
 
 `make detector-law DETECTOR=doc/notes/trim-law-3-detector.spice MIM_SIDE=7.8u LAW_DIR=build/law3`
 runs the detector with the bias block, its input as a MIM membrane, det2 loaded by the latch, at
-tt, ss and ff and 0, 27 and 70 C, 1.2 V: a DC sweep of mem for the switching point, then a ramp of
-50 nA from mem at 0 V for the charge to fire of every code. The rows below are from the run on
-the date of this note (one ngspice run a point, some 5 min each).
+tt, ss and ff and 0, 27 and 70 C, 1.2 V, through `signoff sim` with the project's solver settings
+(benches/detector_law.sp): a DC sweep of mem for the switching point, then a ramp of 50 nA from
+mem at 0 V for the charge to fire of every code. The rows below are from the run on the date of
+this note (one run a point, 2 to 4 min each on one core).
 
-Switching point (mV, det1 at vdd/2):
+Switching point (mV, det2 at vdd/2):
 
 | code | tt 0 C | tt 27 C | tt 70 C | ss 0 C | ss 27 C | ss 70 C | ff 0 C | ff 27 C | ff 70 C |
 |---|---|---|---|---|---|---|---|---|---|
 | 0000 | 402 | 388 | 362 | 486 | 474 | 453 | 318 | 300 | 274 |
-| 0001 | 396 | 381 | 354 | 480 | 467 | 445 | 311 | 293 | 265 |
-| 0010 | 389 | 373 | 345 | 473 | 460 | 437 | 303 | 284 | 254 |
+| 0001 | 396 | 381 | 354 | 480 | 468 | 445 | 311 | 293 | 265 |
+| 0010 | 389 | 373 | 345 | 473 | 460 | 437 | 304 | 284 | 254 |
 | 0011 | 382 | 366 | 337 | 466 | 453 | 429 | 296 | 276 | 245 |
-| 0100 | 376 | 360 | 330 | 461 | 447 | 422 | 290 | 270 | 236 |
+| 0100 | 376 | 360 | 330 | 461 | 447 | 422 | 290 | 270 | 237 |
 | 0101 | 369 | 353 | 322 | 454 | 440 | 415 | 283 | 262 | 227 |
 | 0110 | 362 | 345 | 313 | 447 | 432 | 406 | 275 | 253 | 216 |
-| 0111 | 355 | 337 | 305 | 440 | 425 | 398 | 267 | 245 | 206 |
+| 0111 | 355 | 337 | 305 | 440 | 425 | 398 | 267 | 245 | 207 |
 | 1000 | 354 | 337 | 306 | 439 | 424 | 397 | 270 | 249 | 214 |
 | 1001 | 347 | 329 | 297 | 431 | 416 | 388 | 262 | 240 | 204 |
 | 1010 | 338 | 320 | 287 | 423 | 407 | 378 | 253 | 230 | 193 |
-| 1011 | 330 | 311 | 277 | 415 | 398 | 368 | 244 | 221 | 182 |
-| 1100 | 322 | 303 | 268 | 407 | 390 | 359 | 236 | 213 | 172 |
+| 1011 | 330 | 311 | 277 | 415 | 398 | 369 | 244 | 221 | 182 |
+| 1100 | 322 | 303 | 268 | 407 | 390 | 359 | 236 | 213 | 173 |
 | 1101 | 313 | 293 | 257 | 398 | 380 | 349 | 227 | 203 | 161 |
 | 1110 | 303 | 282 | 245 | 388 | 369 | 337 | 216 | 191 | 148 |
-| 1111 | 292 | 271 | 233 | 378 | 358 | 324 | 205 | 180 | 135 |
+| 1111 | 292 | 271 | 233 | 378 | 358 | 324 | 206 | 180 | 135 |
 
-The switching point alone still moves by only 117 mV over the codes at tt, 27 C (388 to 271 mV),
-and the carry 0111 to 1000 does not move it at all: there the law rests on the gate charge. ss
-sits 86 mV above tt and ff 88 mV below, as in the first cut.
+The switching point alone moves by only 117 mV over the codes at tt, 27 C (388 to 271 mV), and
+the carry 0111 to 1000 does not move it at all: there the law rests on the gate charge. ss sits
+86 mV above tt and ff 88 mV below, as in the first cut.
 
 Charge to fire under 50 nA (fC), the law that the candidate predicts for the neuron:
 
 | code | tt 0 C | tt 27 C | tt 70 C | ss 0 C | ss 27 C | ss 70 C | ff 0 C | ff 27 C | ff 70 C |
 |---|---|---|---|---|---|---|---|---|---|
-| 0000 | 124.1 | 121.3 | 123.6 | 145.7 | 144.0 | 141.7 | 105.2 | 108.9 | 121.5 |
-| 0001 | 118.9 | 117.8 | 116.7 | 141.7 | 140.1 | 136.4 | 101.4 | 105.0 | 113.5 |
-| 0010 | 116.1 | 116.5 | 114.1 | 138.8 | 137.1 | 132.6 | 97.8 | 98.0 | 106.6 |
-| 0011 | 112.9 | 109.3 | 105.6 | 133.2 | 131.2 | 127.1 | 92.9 | 92.9 | 99.0 |
-| 0100 | 110.4 | 107.6 | 105.8 | 132.9 | 131.1 | 125.2 | 90.5 | 89.4 | 94.7 |
-| 0101 | 108.4 | 106.1 | 97.7 | 128.3 | 126.5 | 120.9 | 87.4 | 84.6 | 87.6 |
-| 0110 | 102.3 | 100.1 | 93.6 | 124.3 | 124.0 | 116.5 | 83.3 | 80.3 | 81.6 |
-| 0111 | 97.5 | 95.0 | 87.9 | 118.9 | 116.5 | 110.9 | 78.9 | 75.9 | 74.9 |
-| 1000 | 94.6 | 93.9 | 88.3 | 116.6 | 114.0 | 109.6 | 75.3 | 73.7 | 74.1 |
-| 1001 | 91.6 | 90.2 | 84.7 | 112.7 | 110.3 | 104.0 | 71.7 | 68.9 | 68.0 |
-| 1010 | 90.6 | 86.4 | 79.2 | 109.5 | 107.1 | 100.4 | 68.2 | 65.5 | 63.4 |
-| 1011 | 83.9 | 82.6 | 73.9 | 104.1 | 101.5 | 94.9 | 64.9 | 61.0 | 57.9 |
-| 1100 | 80.9 | 77.9 | 72.8 | 101.5 | 98.6 | 93.5 | 62.1 | 59.3 | 55.7 |
-| 1101 | 77.6 | 73.1 | 67.6 | 97.3 | 94.5 | 87.7 | 58.0 | 54.9 | 50.7 |
-| 1110 | 73.0 | 69.8 | 64.2 | 92.5 | 89.5 | 84.1 | 55.0 | 51.9 | 47.0 |
-| 1111 | 68.0 | 64.8 | 59.1 | 86.7 | 83.6 | 78.1 | 50.8 | 47.5 | 42.2 |
-| largest step | 6.7 | 7.2 | 8.5 | 5.8 | 7.5 | 6.0 | 4.9 | 7.0 | 8.0 |
-| monotonic | yes | yes | no | yes | yes | yes | yes | yes | yes |
+| 0000 | 129.2 | 128.4 | 130.9 | 153.5 | 151.3 | 148.9 | 112.5 | 116.9 | 132.2 |
+| 0001 | 123.8 | 123.0 | 122.8 | 145.9 | 144.0 | 141.2 | 108.1 | 110.3 | 122.6 |
+| 0010 | 120.8 | 119.6 | 118.1 | 143.0 | 140.9 | 137.7 | 104.3 | 105.2 | 114.8 |
+| 0011 | 114.4 | 113.2 | 110.8 | 135.3 | 133.2 | 130.1 | 98.5 | 99.6 | 105.7 |
+| 0100 | 115.1 | 113.2 | 110.1 | 137.3 | 135.0 | 131.2 | 97.0 | 96.3 | 102.1 |
+| 0101 | 109.7 | 107.9 | 103.0 | 130.2 | 128.0 | 124.0 | 92.9 | 91.1 | 93.5 |
+| 0110 | 106.0 | 104.1 | 99.0 | 127.1 | 124.6 | 120.5 | 88.6 | 86.5 | 87.0 |
+| 0111 | 100.1 | 98.1 | 92.4 | 119.8 | 117.3 | 113.2 | 83.4 | 81.6 | 79.2 |
+| 1000 | 101.8 | 99.3 | 95.5 | 124.4 | 121.7 | 117.4 | 82.0 | 80.6 | 81.4 |
+| 1001 | 96.6 | 94.1 | 89.0 | 117.5 | 115.0 | 110.3 | 77.9 | 75.1 | 74.3 |
+| 1010 | 93.6 | 90.7 | 85.5 | 114.5 | 111.8 | 106.9 | 74.3 | 71.5 | 69.6 |
+| 1011 | 87.8 | 85.2 | 79.2 | 107.5 | 104.8 | 99.9 | 70.2 | 66.4 | 63.2 |
+| 1100 | 87.2 | 84.2 | 79.0 | 108.3 | 105.3 | 100.3 | 67.9 | 65.2 | 61.8 |
+| 1101 | 81.8 | 78.5 | 72.9 | 101.4 | 98.6 | 93.3 | 63.1 | 60.0 | 55.9 |
+| 1110 | 78.2 | 75.1 | 69.5 | 98.1 | 95.0 | 89.7 | 59.9 | 56.8 | 52.1 |
+| 1111 | 72.2 | 69.0 | 63.4 | 91.0 | 87.9 | 82.5 | 54.9 | 51.8 | 46.7 |
+| largest step | 6.4 | 6.4 | 8.1 | 7.7 | 7.7 | 7.6 | 5.8 | 6.7 | 9.7 |
+| monotonic | no | no | no | no | no | no | yes | yes | no |
 
-In this deck the candidate reaches the span: at 27 C the ss law runs down to 83.6 fC and the ff
-law up to 108.9 fC, so both can land on 100 fC, where the first cut's ss law stops at 106.8 fC
-(below). It misses the step bars: at 27 C a step that touches 95-105 fC is 5.1 fC at tt (0110 to
-0111), 5.6 fC at ss (1010 to 1011) and 7.0 fC at ff (0001 to 0010), against 5 fC. At tt, 70 C it
-is not monotonic (0011 and 0100, 105.6 and 105.8 fC), and at ff, 70 C code 0000 needs 121.5 fC
-because its detection takes 1.39 us.
+In this deck the candidate reaches the span: at 27 C the ss law runs down to 87.9 fC and the ff
+law up to 116.9 fC, so both could land on 100 fC, where the first cut's ss law stops at 111.8 fC
+(below). It misses the other bars. It is not monotonic at seven of the nine points: codes 0011 to
+0100 and 0111 to 1000 do not fall (113.2 and 113.2 fC, 98.1 and 99.3 fC at tt, 27 C; 117.3 and
+121.7 fC at 0111 and 1000 at ss, 27 C), the same pattern as in the neuron below. At 27 C a step that touches 95-105 fC is up to 6.0 fC at
+tt (0110 to 0111), 6.7 fC at ss (1100 to 1101) and 5.6 fC at ff (0010 to 0011), against 5 fC. At
+ff, 70 C code 0000 needs 132.2 fC because its detection takes 1.5 us.
+
+An earlier run of the same deck by plain ngspice, with gear of order 2 and no 1 fF on every node,
+had read this law as monotonic at 27 C (121.3 to 64.8 fC at tt); the tables here are from the
+project's own settings, under which the sign-off runs every bench.
 
 Other lines of the same run:
-- Detection delay under 50 nA, 0.46 to 1.39 us; under a constant 200 nA codes 0000, 1000 and 1111
-  need 222, 166 and 116 fC at tt, 27 C (design review, D1).
-- Crowbar, the largest over the codes of the DC sweep: 18.7 nA at tt, 27 C, 20.0 nA at ff, 27 C
+- Detection delay under 50 nA, 0.53 to 1.54 us; under a constant 200 nA codes 0000, 1000 and 1111
+  need 230, 174 and 130 fC at tt, 27 C (design review, D1).
+- Crowbar, the largest over the codes of the DC sweep: 18.8 nA at tt, 27 C, 20.0 nA at ff, 27 C
   and 22.4 nA at ff, 70 C; within 22 nA at tt and 24 nA at ff.
 - History: the charge to fire of a frame that starts 0.2 us after a self-reset (the detector's
   reset pair driven for 0.5 us from the first crossing). At tt, 27 C codes 0000, 1000 and 1111
-  read 121.3, 93.9 and 64.8 fC from rest and 109.9, 86.5 and 63.6 fC after the reset: 11.5 and 7.4
-  fC low on the long codes. At ff, 27 C and ff, 70 C det2 did not fall within 12 us of code 0000's
-  second ramp (the lines print negative figures for that).
+  read 128.4, 99.3 and 69.0 fC from rest and 107.8, 87.8 and 66.0 fC after the reset: 20.6 and 11.5
+  fC low on the long codes. At ff, 27 C (code 1000) and at ff, 70 C (all three codes) det2 did not
+  fall again within the 12 us run (the lines print negative figures for that).
 
 ## In the neuron
 
@@ -139,44 +145,47 @@ source, some 1.15 us at tt with 6.6 nA, which loses about 57 fC of a 50 nA input
 
 ## Verdict
 
-Candidate A was dropped. It spans the range in its own deck, but in the neuron its law is not
-monotonic at tt or ff, it misses the 5 fC step bar in its own deck at every corner at 27 C, and
-ss did not finish. The neuron keeps the first cut. This is the third recorded attempt; the rows
-that rest on the law's span (q_fire_trimmed, q_fire_pvt, four_inputs, four_inputs_after_idle)
-stay pending with their best figures.
+Candidate A was dropped. It spans the range in its own deck, but its law is not monotonic there at
+seven of nine points nor in the neuron at tt or ff, it misses the 5 fC step bar at every corner at
+27 C, a reset shifts its next charge by 20.6 fC at tt, 27 C and up to 34.5 fC (tt, 70 C), and its ss run in the neuron did not finish.
+The neuron keeps the first cut. This is the third recorded attempt; the rows that rest on the law's
+span (q_fire_trimmed, q_fire_pvt, four_inputs, four_inputs_after_idle) stay pending with their
+best figures.
 
 ## The first cut in the same deck and in the sweep bench
 
-`make detector-law` runs the neuron's own detector (9.7u MIM) in the same deck. Its switching
-point spans 397 to 262 mV at tt, 27 C (487 to 349 mV at ss, 304 to 174 mV at ff), and its charge
-to fire under 50 nA (fC), from the run on the date of this note:
+`make detector-law` runs the neuron's own detector (9.7u MIM) in the same deck and settings. Its
+switching point spans 397 to 262 mV at tt, 27 C (487 to 349 mV at ss, 304 to 174 mV at ff), and its
+charge to fire under 50 nA (fC), from the run on the date of this note:
 
 | code | tt 0 C | tt 27 C | tt 70 C | ss 0 C | ss 27 C | ss 70 C | ff 0 C | ff 27 C | ff 70 C |
 |---|---|---|---|---|---|---|---|---|---|
-| 0000 | 126.1 | 124.2 | 123.7 | 155.1 | 152.8 | 149.3 | 101.8 | 103.1 | 111.2 |
-| 0001 | 124.9 | 122.7 | 121.4 | 153.9 | 151.4 | 147.2 | 100.4 | 101.2 | 109.0 |
-| 0010 | 123.6 | 121.0 | 118.9 | 152.4 | 149.8 | 145.1 | 98.7 | 98.9 | 105.9 |
-| 0011 | 121.9 | 119.2 | 116.4 | 150.6 | 147.8 | 142.9 | 97.2 | 97.0 | 103.6 |
-| 0100 | 120.5 | 117.3 | 113.9 | 149.0 | 146.3 | 141.0 | 94.9 | 94.0 | 98.4 |
-| 0101 | 119.2 | 115.8 | 111.3 | 147.5 | 144.7 | 138.7 | 93.6 | 91.8 | 95.9 |
-| 0110 | 116.8 | 113.6 | 108.6 | 145.0 | 142.1 | 136.1 | 91.5 | 89.3 | 92.5 |
-| 0111 | 114.7 | 111.3 | 105.6 | 142.8 | 139.7 | 133.4 | 89.6 | 87.0 | 89.7 |
-| 1000 | 109.9 | 106.5 | 101.0 | 138.0 | 134.7 | 129.0 | 84.2 | 81.3 | 79.3 |
-| 1001 | 108.0 | 104.1 | 98.2 | 135.9 | 132.4 | 126.1 | 82.1 | 78.9 | 76.2 |
-| 1010 | 105.7 | 101.5 | 95.2 | 133.3 | 129.7 | 123.0 | 79.8 | 76.3 | 72.7 |
-| 1011 | 103.0 | 98.8 | 91.9 | 130.5 | 126.6 | 119.5 | 77.5 | 73.5 | 69.2 |
-| 1100 | 98.6 | 94.6 | 87.6 | 125.7 | 121.8 | 115.0 | 73.6 | 69.5 | 63.8 |
-| 1101 | 95.4 | 91.0 | 83.7 | 122.2 | 118.0 | 110.7 | 70.5 | 66.2 | 59.8 |
-| 1110 | 90.8 | 86.4 | 78.7 | 117.1 | 112.8 | 105.4 | 66.5 | 62.0 | 54.8 |
-| 1111 | 85.6 | 81.0 | 72.9 | 111.4 | 106.8 | 99.0 | 61.9 | 57.1 | 49.3 |
-| largest step | 5.2 | 5.4 | 5.8 | 5.7 | 5.9 | 6.4 | 5.4 | 5.6 | 10.4 |
+| 0000 | 130.3 | 128.8 | 129.5 | 159.1 | 156.9 | 153.9 | 106.9 | 109.3 | 119.6 |
+| 0001 | 128.7 | 127.0 | 127.0 | 157.1 | 154.8 | 151.5 | 105.6 | 107.3 | 117.2 |
+| 0010 | 127.3 | 125.3 | 124.2 | 155.3 | 153.0 | 149.3 | 103.9 | 104.8 | 113.9 |
+| 0011 | 125.3 | 123.3 | 121.5 | 153.0 | 150.5 | 146.6 | 102.4 | 102.8 | 111.4 |
+| 0100 | 124.4 | 121.9 | 119.2 | 152.2 | 149.7 | 145.5 | 100.1 | 99.6 | 105.7 |
+| 0101 | 122.6 | 120.0 | 116.3 | 149.9 | 147.3 | 142.8 | 98.9 | 97.4 | 102.8 |
+| 0110 | 120.4 | 117.8 | 113.3 | 147.6 | 144.9 | 140.1 | 96.9 | 94.6 | 99.0 |
+| 0111 | 118.0 | 115.4 | 110.0 | 144.7 | 141.8 | 136.8 | 95.0 | 92.3 | 95.8 |
+| 1000 | 114.5 | 111.3 | 106.3 | 142.7 | 139.5 | 134.0 | 89.0 | 86.6 | 85.5 |
+| 1001 | 112.5 | 108.9 | 103.4 | 140.2 | 136.8 | 131.0 | 87.0 | 84.1 | 82.2 |
+| 1010 | 110.1 | 106.3 | 100.4 | 137.5 | 134.1 | 128.0 | 84.7 | 81.4 | 78.5 |
+| 1011 | 107.6 | 103.7 | 97.0 | 134.5 | 130.9 | 124.5 | 82.6 | 78.6 | 74.8 |
+| 1100 | 103.3 | 99.4 | 92.7 | 130.6 | 126.8 | 120.1 | 78.3 | 74.5 | 69.3 |
+| 1101 | 100.0 | 95.8 | 88.7 | 126.9 | 122.8 | 115.8 | 75.1 | 71.1 | 65.1 |
+| 1110 | 95.5 | 91.1 | 83.7 | 122.0 | 117.8 | 110.4 | 71.1 | 66.7 | 59.9 |
+| 1111 | 90.2 | 85.7 | 77.8 | 116.3 | 111.8 | 104.0 | 66.3 | 61.8 | 54.2 |
+| largest step | 5.2 | 5.5 | 5.9 | 5.8 | 6.0 | 6.5 | 5.9 | 5.8 | 10.3 |
 | monotonic | yes | yes | yes | yes | yes | yes | yes | yes | yes |
 
-It is monotonic at all nine points. Its crowbar is at most 22.1 nA at tt, 27 C and 23.8 nA at
-ff, 70 C; its history lines move the charge by at most 3.3 fC (ss, 0 C, code 0000); under 200 nA
-codes 0000, 1000 and 1111 need 208, 169 and 133 fC at tt, 27 C. At ff, 70 C code 0000 needs
-111.2 fC (detection 1.0 us) and the carry 0111 to 1000 is a 10.4 fC step. At ss, 27 C its lowest
-charge is 106.8 fC, so the search cannot bring ss to 100 fC.
+It is monotonic at all nine points. Its crowbar is at most 22.2 nA at tt, 27 C and 23.8 nA at
+ff, 70 C; its history lines move the charge by at most 3.6 fC (tt, 27 C, code 0000); under 200 nA
+codes 0000, 1000 and 1111 need 219, 183 and 147 fC at tt, 27 C. At ff, 70 C code 0000 needs
+119.6 fC (detection 1.17 us) and the carry 0111 to 1000 is a 10.3 fC step. At ss, 27 C its lowest
+charge is 111.8 fC, so the search cannot bring ss to 100 fC. The deck reads 128.8, 111.3 and 85.7
+fC at codes 0000, 1000 and 1111 at tt, 27 C, against 124.4, 109.2 and 84.9 fC in the sweep bench of
+the sign-off run that the README names.
 
 The sweep bench in the neuron at 27 C, 1.2 V (`signoff sim signoff/neuron.toml sweep --corner
 tt,ss,ff --samples 0 --at vdd=1.2 --at temp=27`, 6 us frames, schematic, with the latch's
@@ -193,7 +202,7 @@ Against the bars for the law (sweep bench, 27 C, 1.2 V): at tt the lowest code i
 strictly monotonic), the step from 95.0 to 89.9 fC touches 95 fC and is 5.1 fC (at most 5:
 missed), and no step is above 8 fC. At ff the law is monotonic with steps of at most 5.1 fC (4.1 fC where it touches 95-105 fC), but
 its highest code is 102.8 fC (at least 108: missed). At ss the run did not finish; the detector's
-deck puts its lowest code at 106.8 fC (at most 92: missed). The first cut keeps its 5 fC steps and
+deck puts its lowest code at 111.8 fC (at most 92: missed). The first cut keeps its 5 fC steps and
 monotonic law but misses the span, candidate A reached the span and lost the steps and the
 monotonic law.
 
