@@ -17,7 +17,8 @@ xnfire   fire  idle vss   vss sg13_lv_nmos w=0.4u l=0.13u
 * delay's only current at rest. vbn is not used.
 * The diode is two 2u/4u in series, one 1u/4u sink finger in W/L with four times its area:
 * the diode's threshold sets the copy to every sink finger, and at 1u/4u its mismatch alone
-* spread the pulse width by some 6 % (one sigma); the fingers average theirs over ten.
+* spread the pulse width by some 6 % (one sigma, estimated from the kit's mismatch parameters);
+* the fingers average theirs over ten.
 xpfeed   vloc  vbp  vdd   vdd sg13_lv_pmos w=2.3u l=10u
 xndiode1 vloc  vloc dmid  vss sg13_lv_nmos w=2u l=4u
 xndiode2 dmid  vloc vss   vss sg13_lv_nmos w=2u l=4u

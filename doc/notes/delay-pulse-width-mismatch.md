@@ -25,7 +25,7 @@ A clean-clone `.ci/run` after the latch's starve was halved gave 75.01 ns in sam
 (44.85-75.01 ns over the 30; the earlier run 74.84 ns), over the limit. The starve moves the
 width by a fraction of a ns; the spread is what let one sample reach the limit. The local diode
 was one 1u x 4u NMOS, whose threshold sets the copy to all ten sink fingers, some 6 % of width
-(one sigma) from the kit's 3.9 mV um alone. It is now two 2u x 4u in series (the same W/L, four
+(one sigma) by the kit's 3.9 mV um alone (an estimate, not run). It is now two 2u x 4u in series (the same W/L, four
 times the area). The pulse bench (`signoff sim signoff/neuron.toml pulse`, schematic) gave tt
 59.2, ss 59.9, ff 57.8, ss_cold 65.5 and ff_hot 47.8 ns, and in the 30 samples at tt 47.6-68.7 ns
 (29 measured, mean 57.9 ns, sigma 6.0 ns; sample 27 stopped on ngspice). The width rose some 3 ns

@@ -188,7 +188,7 @@ inverter (rn and r) behind it. The tight tolerance also makes the sweep 1.7 time
 
 ## The power-on hold's lock (tried)
 A detector-bench sample that stopped at 21.87 us (tt, sample 13, with the latch's 1.5 nA starve)
-was rerun to 21.86 us with every node written: the only nodes moving were the power-on hold's p
+was rerun to 21.86 us with every node written: the nodes moving most were the power-on hold's p
 (falling from 0.262 to 0.248 V over the last steps) and ph (rising from 0.13 to 0.26 V), that is the
 hold's release, where the lock NMOS on p closes a loop entered from p's creep of some 45 mV/us at
 steps of up to 0.5 us. Without the lock the powerup bench met its rows at the five corners (release
@@ -196,4 +196,5 @@ steps of up to 0.5 us. Without the lock the powerup bench met its rows at the fi
 at 8.1 us, at the delay's release during the supply ramp (relb falling from 0.78 to 0.70 V, sense at
 0.46 V), and the others at 128, 176 and 315 us. The lock stays: without it p is held after the
 release only by the 1 nA sink, and a fast supply step couples through the timer's MIM onto p
-(some 0.2 V for a 0.24 V step), near the read's trip.
+(some 0.2 V for a 0.24 V step, estimated from the MIM against p's other capacitance and not
+run), near the read's trip.

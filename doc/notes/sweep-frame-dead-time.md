@@ -3,7 +3,7 @@
 ## Failure
 
 At ff the sweep bench's trim law was not monotonic above code 9. In a run at ff, 27 C, 1.2 V
-(schematic, the neuron as it stands, frames of 4.5 us with a 0.5 us reset) the law read, codes 0
+(schematic, the neuron of commit f12eaed, frames of 4.5 us with a 0.5 us reset) the law read, codes 0
 to 15:
 
 102.8 100.6 98.8 96.5 93.6 90.5 87.5 83.5 79.5 77.5 **98.0** 74.4 **96.6** 68.4 74.8 69.3 fC

@@ -153,8 +153,8 @@ figure as the other steps. A `signoff sim` of the mirror bench at tt, ff_hot and
 | ss_cold | 42.1 / 13.4 %                | 19.7 / 4.3 %                 |
 | ff_hot  | 17.9 / 10.9 %                | 13.1 / 7.1 %                 |
 
-At tt the 1 nA pin dips 11.5 mV after the turn-on, then swings 3.9 mV past its settled level
-and takes some 15 us to settle. This is the worst edge of the mirror by a wide margin, and the
+At tt the 1 nA pin dips 11.5 mV after the turn-on, then swings 3.9 mV past its settled level,
+and 2 us after the edge it is still up to 3.8 mV above it. This is the worst edge of the mirror by a wide margin, and the
 row pin_loop_stability misses there at every corner run. The damped mirror of the section above
 was not run at these steps. Not mended yet: the damper and keeper have to be sized again for this
 range, and the damped mirror waits on the search decks' heap write in any case (pending).
