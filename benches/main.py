@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""The whole neuron, trim search acting: after the search, 50 nA, 200 ns pulses round-robin over the
-four inputs. By default the pulses already run when reset is released; with --after-idle the reset
-is released first and the pulses start after a millisecond of idle."""
+"""The whole neuron, trim search acting: after the search, 50 nA, 200 ns pulses on each input every
+1 us, the inputs 250 ns apart (40 nA on average). By default the pulses already run when reset is
+released; with --after-idle the reset is released first and the pulses start after a millisecond
+of idle."""
 
 import argparse
 import sys
@@ -19,7 +20,7 @@ LEAD_S = 2e-6
 # constant 50 nA fired 0.28 fC early against a run at 2 ns steps.
 OPTIONS = ".option chgtol=1e-15"
 IDLE_S = 1e-3
-# 10 us after the first counted pulse leaves room for 120 fC at the train's 50 nA average.
+# 10 us after the first counted pulse leaves room for 120 fC at the train's 40 nA average.
 COUNT_S = 10e-6
 
 

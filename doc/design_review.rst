@@ -208,7 +208,9 @@ case.
        under 50 nA); the first cut 219, 183 and 147 fC (129, 111 and 86 fC), its t_det at
        50 nA 0.57-0.81 us. No row binds the charge at 200 nA; the rows under 50 nA pulses
        (four_inputs) and the trimmed charge under 50 nA are met at tt. A faster detector is
-       not built: the model is to carry Q(I) = Q_sw + I t_det.
+       not built: the model is to carry Q(I) = Q_sw + I t_det. The README and the datasheet
+       state that the trimmed charge holds under a constant 50 nA, with the delay and the charge
+       under 200 nA.
      - make detector-law (lines "fast"); main bench (four_inputs_tt, four_inputs); the
        model's rate error from 5 to 25 nA (pending: model)
    * - D2

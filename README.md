@@ -7,7 +7,7 @@ switching point is an NMOS gate voltage set from a 10 nA reference and trimmed b
 a clear-dominant latch; a delay on a MIM gives the 60 ns output pulse and re-arms the latch; a
 power-on hold keeps the membrane and the latch cleared until the bias has settled. A synthesisable
 SystemVerilog search sets the trim code by successive approximation so that the neuron fires on
-100 fC at 27 C and 1.2 V.
+100 fC under a constant 50 nA at 27 C and 1.2 V.
 
 Every block is hand-written transistors, and the whole circuit fires at every corner with the
 trim search acting, but several rows of the specification are not met yet, and the model, the
@@ -139,8 +139,8 @@ the logic, stopped at the spike. Runs and core-minutes are from that `.ci/run`
 | bench | kind | what it measures | runs | core-minutes |
 |---|---|---|---|---|
 | trim | command (`benches/trim.py`) | the search at 27 C and 1.2 V from the supply ramp, then the charge to fire under 50 nA on the code found at the point's supply and temperature; at 27 C and 1.2 V at each process corner also the charge before trim, at code 1000 | 62 (3 stopped) | 79.1 |
-| main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses round-robin over in1..in4, flowing before the release | 5 | 5.9 |
-| burst | command (`benches/main.py --after-idle`) | as main, the first pulse 1 ms after the release | 5 (1 stopped) | 5.8 |
+| main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses on each input every 1 us, the inputs 250 ns apart (40 nA on average), flowing from 2 us before the release | 5 | 5.9 |
+| burst | command (`benches/main.py --after-idle`) | the search, then 50 nA, 200 ns pulses on each input every 1 us, the inputs 250 ns apart (40 nA on average), the first pulse 1 ms after the release | 5 (1 stopped) | 5.8 |
 | sweep | deck (`benches/sweep.sp`, post `benches/sweep_post.py`) | charge to fire for all 16 codes, one 6 us frame a code (2 us of it reset) | 35 (8 stopped) | 32.2 |
 | detector | deck (`benches/detector.sp`, post `benches/detector_post.py`) | vdd_det current at codes 0000 and 0001 (the worst of the 16): switching point found, then 1 V/ms up to it and resting there | 35 (2 stopped) | 16.9 |
 | pulse | deck (`benches/pulse.sp`, post `benches/pulse_post.py`) | output pulse width into 100 fF, spikes per crossing | 35 (1 stopped) | 10.4 |

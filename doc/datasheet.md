@@ -16,6 +16,14 @@ and input charge that arrives in that time is lost (some 50 fC at 50 nA), so the
 a constant input carries this dead time. A 1 nA leak empties an idle membrane. The charge to fire
 is set by the 4-bit trim code, which the trim search finds at 27 C and 1.2 V.
 
+The code and the trimmed charge hold for a constant 50 nA on one input. The detector fires
+0.57-0.81 us after the membrane crosses its switching point (tt, 27 C, 1.2 V, the 16 codes), so the
+same code needs more charge under a larger current and less under sparse 200 ns pulses, between
+which the membrane stands still: at tt, 27 C codes 0000, 1000 and 1111 need 219, 183 and 147 fC
+under a constant 200 nA, against 129, 111 and 86 fC under 50 nA. These figures are from the
+detector alone with the bias block and the latch, on the schematic (`make detector-law`, its tt,
+27 C point).
+
 ## Pins
 
 | pin | direction | description |
@@ -82,6 +90,9 @@ temperature or mismatch sample of the worst value.
 | Largest gain error of the mirror for mem from 0 to 0.6 V | at least -2, at most 2 | 0.61194 | % | ff_hot | 0.38351 | 0.61194 | met on the schematic |
 | Current the idle mirror delivers to mem, its standing current cancelled | at most 0.1 | 0.076843 | nA | ff_hot | 0.017566 | 0.076843 | met on the schematic |
 | Pin voltage with 200 nA in all (headroom for the synapse sinks) | at least 0.3 | 0.36013 | V | ss_cold | 0.36013 | 0.85079 | met on the schematic |
+
+The four-input rows use 50 nA, 200 ns pulses on each input every 1 us, the inputs 250 ns apart
+(40 nA on average).
 
 ![Trim law at tt, ss and ff](trim_law.png)
 
