@@ -47,9 +47,13 @@ with the best figure of each row that is missed.
 ## Results
 
 From `.ci/run` (`make test`, which runs `signoff run signoff/neuron.toml`) on a clean clone of
-commit a202849, with an empty HOME, on this machine's 8 cores: 21 min 44 s, 164.8 core-minutes,
+commit a5c5d47, with an empty HOME, on this machine's 8 cores: 33 min 37 s, 253.4 core-minutes,
 ending SIGNOFF OPEN; 15 of its 224 runs stopped on ngspice (solver settings below). The table is that run's `spec/table.md`
-(the same as from the runs of a91f73d and dd8ee08, whose circuits and benches it shares). Every figure is from the
+(the same as from the runs of a91f73d, dd8ee08 and a202849, whose circuits and benches it shares).
+That run is over the 30 minutes that CI may take with the schematic: the same 224 runs took
+21 min 33 s to 22 min 14 s (164.8 core-minutes) in those three earlier runs, every bench about
+1.5 times as long here, and eight pulse runs at tt side by side took 17 to 20 s each just after
+it, against 28 s a run on average (over its corners and samples) within it. The runs were not cut. Every figure is from the
 schematic: the leaf cells `cells/*.spice` with `cells/core.spice` and `cells/neuron.spice`; no
 layout is drawn yet. "Worst" is the figure nearest its limit over the runs of the row, "Where"
 the corner, supply, temperature or mismatch sample that gave it. A row marked missed or not
@@ -138,17 +142,17 @@ the logic, stopped at the spike. Runs and core-minutes are from that `.ci/run`
 
 | bench | kind | what it measures | runs | core-minutes |
 |---|---|---|---|---|
-| trim | command (`benches/trim.py`) | the search at 27 C and 1.2 V from the supply ramp, then the charge to fire under 50 nA on the code found at the point's supply and temperature; at 27 C and 1.2 V at each process corner also the charge before trim, at code 1000 | 62 (3 stopped) | 79.1 |
-| main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses on each input every 1 us, the inputs 250 ns apart (40 nA on average), flowing from 2 us before the release | 5 | 5.9 |
-| burst | command (`benches/main.py --after-idle`) | the search, then 50 nA, 200 ns pulses on each input every 1 us, the inputs 250 ns apart (40 nA on average), the first pulse 1 ms after the release | 5 (1 stopped) | 5.8 |
-| sweep | deck (`benches/sweep.sp`, post `benches/sweep_post.py`) | charge to fire for all 16 codes, one 6 us frame a code (2 us of it reset) | 35 (8 stopped) | 32.2 |
-| detector | deck (`benches/detector.sp`, post `benches/detector_post.py`) | vdd_det current at codes 0000 and 0001 (the worst of the 16): switching point found, then 1 V/ms up to it and resting there | 35 (2 stopped) | 16.9 |
-| pulse | deck (`benches/pulse.sp`, post `benches/pulse_post.py`) | output pulse width into 100 fF, spikes per crossing | 35 (1 stopped) | 10.4 |
-| mirror | deck (`benches/mirror.sp`, post `benches/mirror_post.py`) | burst after idle, gain over mem, idle error, pin headroom, pin steps (both edges, large and small, and steps near 1 and 5 nA on a third mirror) | 6 | 12.9 |
-| powerup | deck (`benches/powerup.sp`) | 10 us ramp from nothing, run to 60 us: output peak, mem at 15 us and from 35 to 60 us | 5 | 0.9 |
-| supply | deck (`benches/supply.sp`, post `benches/supply_post.py`) | average supply current over a millisecond with one 12-pulse burst, spikes idle and per burst | 1 | 0.5 |
+| trim | command (`benches/trim.py`) | the search at 27 C and 1.2 V from the supply ramp, then the charge to fire under 50 nA on the code found at the point's supply and temperature; at 27 C and 1.2 V at each process corner also the charge before trim, at code 1000 | 62 (3 stopped) | 122.7 |
+| main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses on each input every 1 us, the inputs 250 ns apart (40 nA on average), flowing from 2 us before the release | 5 | 9.2 |
+| burst | command (`benches/main.py --after-idle`) | the search, then 50 nA, 200 ns pulses on each input every 1 us, the inputs 250 ns apart (40 nA on average), the first pulse 1 ms after the release | 5 (1 stopped) | 8.7 |
+| sweep | deck (`benches/sweep.sp`, post `benches/sweep_post.py`) | charge to fire for all 16 codes, one 6 us frame a code (2 us of it reset) | 35 (8 stopped) | 47.8 |
+| detector | deck (`benches/detector.sp`, post `benches/detector_post.py`) | vdd_det current at codes 0000 and 0001 (the worst of the 16): switching point found, then 1 V/ms up to it and resting there | 35 (2 stopped) | 24.1 |
+| pulse | deck (`benches/pulse.sp`, post `benches/pulse_post.py`) | output pulse width into 100 fF, spikes per crossing | 35 (1 stopped) | 16.4 |
+| mirror | deck (`benches/mirror.sp`, post `benches/mirror_post.py`) | burst after idle, gain over mem, idle error, pin headroom, pin steps (both edges, large and small, and steps near 1 and 5 nA on a third mirror) | 6 | 21.9 |
+| powerup | deck (`benches/powerup.sp`) | 10 us ramp from nothing, run to 60 us: output peak, mem at 15 us and from 35 to 60 us | 5 | 1.4 |
+| supply | deck (`benches/supply.sp`, post `benches/supply_post.py`) | average supply current over a millisecond with one 12-pulse burst, spikes idle and per burst | 1 | 0.9 |
 | leak | deck (`benches/leak.sp`) | leak current for mem 0.1-0.5 V (DC) | 35 | 0.2 |
-| all |  |  | 224 (15 stopped) | 164.8 |
+| all |  |  | 224 (15 stopped) | 253.4 |
 
 Every transient bench starts the circuit from a 10 us supply ramp with nothing charged (`uic`):
 ngspice finds no reliable DC operating point for the nA bias. Reset is released 30 us after the

@@ -41,7 +41,7 @@ Subcircuit: `neuron vdd vss iref in1 in2 in3 in4 trim3 trim2 trim1 trim0 rst spi
 ## Figures
 
 Every row of the specification and of the project's own configuration, from the `.ci/run` sign-off run of
-commit a202849 (schematic; see the README for how it was run). "Where" names the corner, supply,
+commit a5c5d47 (schematic; see the README for how it was run). "Where" names the corner, supply,
 temperature or mismatch sample of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
