@@ -41,8 +41,7 @@ def main():
 
     point = spice.Point()
     logic = spice.build_sar(point.folder)
-    spice.run(point.folder, rig.search_deck(point, logic), "search")
-    code = rig.read_search(point.folder / "search.txt")
+    code = rig.run_search(point, logic)
     spice.figure("code", code)
 
     control = rig.measure_control(point.temp, stop, "pulses", point.vdd, step=step)

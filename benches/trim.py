@@ -20,8 +20,7 @@ def main():
     nominal = abs(point.vdd - rig.SEARCH_VDD) < 1e-6 and abs(point.temp - rig.SEARCH_TEMP) < 1e-6
     report_untrimmed = nominal and not point.sample
 
-    spice.run(point.folder, rig.search_deck(point, logic), "search")
-    code = rig.read_search(point.folder / "search.txt")
+    code = rig.run_search(point, logic)
     print(f"code found {code:04b}", file=sys.stderr)
     spice.figure("code", code)
     spice.figure("search_margin_us", search_margin(point.folder / "search.txt"))

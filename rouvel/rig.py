@@ -9,6 +9,7 @@ clock would only cost time steps."""
 import re
 
 from rouvel.measure import MeasureError
+from rouvel import spice
 from rouvel.spice import DONE, ROOT
 
 # TRIM PROCEDURE
@@ -149,7 +150,7 @@ def params(**values):
                      for name, value in values.items())
 
 
-def deck(point, parts, control, title, logic=None, options=MEASURE_OPTIONS, **values):
+def deck(point, parts, control, title, logic=None, options=MEASURE_OPTIONS, header=None, **values):
     """Deck text: signoff's header and cells, the levels above them, the rig's parts and a control
     section. Keyword values set the parts' parameters."""
     settings = dict(vsup=SEARCH_VDD, ramp=RAMP_S, iin1=I_CAL, itest=I_TEST, release=RELEASE_S, first=1.0,
@@ -160,7 +161,7 @@ def deck(point, parts, control, title, logic=None, options=MEASURE_OPTIONS, **va
     settings.update(values)
     lines = [
         f"* {title}",
-        f".include {point.header}",
+        f".include {header or point.header}",
         f".include {point.netlist}",
         f".include {ROOT}/cells/core.spice",
         f".include {ROOT}/cells/neuron.spice",
@@ -180,12 +181,39 @@ def code_values(code):
 
 # CONTROL SECTIONS
 
+def search_header(point):
+    """The point's header at the search's own temperature and supply, in the run's folder. The search
+    runs at 27 C and 1.2 V whatever point the run measures at, so its deck is then the same at every
+    supply and temperature of a corner or sample (spice.run_shared). The header's first line, which
+    names the point, becomes a fixed title; a header without exactly one .temp and one vdd line fails."""
+    lines = point.header.read_text().splitlines()
+    temp = [i for i, line in enumerate(lines) if re.match(r"\s*\.temp\s", line, re.I)]
+    vdd = [i for i, line in enumerate(lines) if re.match(r"\s*\.param\s+vdd\s*=", line, re.I)]
+    if len(temp) != 1 or len(vdd) != 1:
+        raise MeasureError(f"{point.header}: not one .temp and one .param vdd line")
+    lines[temp[0]] = f".temp {SEARCH_TEMP:g}"
+    lines[vdd[0]] = f".param vdd={SEARCH_VDD:g}"
+    if lines and lines[0].startswith("*"):
+        lines[0] = f"* trim search at {SEARCH_TEMP:g} C and {SEARCH_VDD:g} V"
+    path = point.folder / "search_header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def search_deck(point, logic, title="trim search"):
     wait = wait_cycles()
     control = "\n".join([f"option temp={SEARCH_TEMP:g}", f"tran 10n {search_stop(wait):.9g} 0 20n uic",
                          "wrdata search.txt v(trim3) v(trim2) v(trim1) v(trim0) v(sar_done) v(rst) v(spike) "
                          "v(xneuron.xcore.hold)"])
-    return deck(point, [SEARCH_INPUTS, SEARCH_LOGIC], control, title, logic=logic, options=None)
+    return deck(point, [SEARCH_INPUTS, SEARCH_LOGIC], control, title, logic=logic, options=None,
+                header=search_header(point))
+
+
+def run_search(point, logic):
+    """The trim search, shared with the other runs of the same corner or sample (spice.run_shared);
+    returns the code found."""
+    spice.run_shared(point.folder, search_deck(point, logic), "search", ["search.txt"])
+    return read_search(point.folder / "search.txt")
 
 
 def measure_control(temp, stop, name, vdd, step="100n"):

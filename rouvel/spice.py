@@ -1,7 +1,9 @@
 """Runs of ngspice for the command benches, under signoff's environment."""
 
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -58,6 +60,60 @@ def run(folder, deck_text, name="run"):
     if result.returncode != 0 or bad or DONE not in text:
         reason = bad[0] if bad else f"exit {result.returncode}" if result.returncode else "the run did not complete"
         raise MeasureError(f"ngspice {deck}: {reason} (see {log})")
+    return text
+
+
+# SHARED RUNS
+# The trim search runs at 27 C and 1.2 V whatever supply and temperature its run measures at, so
+# within one sign-off run the trim, main and burst benches would repeat the same search deck, byte
+# for byte, at every point of a corner (ss and ss_cold share one, as do ff and ff_hot): 42 searches
+# of which 3 differ, beside the 30 mismatch samples' own. run_shared runs such a deck once and hands
+# its record to the other runs. The store sits beside the benches' folders in the sign-off's output
+# (spec/.shared_runs), which signoff empties at the start of every run, so it never outlives the
+# kit and ngspice that made it. The key is the deck's text, with the run's folder taken out, and the
+# text of every file it includes; a run that failed is not stored, and the next run with the same
+# deck runs it again and fails in its own right.
+SHARED_STORE = ".shared_runs"
+INCLUDE = re.compile(r"(?im)^\s*\.include\s+(\S+)\s*$")
+
+
+def shared_key(folder, deck_text):
+    """Digest of a deck and of the files it includes, the same for the same deck in any run folder."""
+    digest = hashlib.sha256(deck_text.replace(str(folder), "$RUN").encode())
+    for name in INCLUDE.findall(deck_text):
+        path = Path(name) if Path(name).is_absolute() else folder / name
+        if not path.is_file():
+            raise MeasureError(f"{folder}: the deck includes {name}, which is missing")
+        digest.update(str(path).replace(str(folder), "$RUN").encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def run_shared(folder, deck_text, name, outputs):
+    """As run, for a deck that other runs of the same sign-off run make alike: the first run to finish
+    it stores its log and outputs, and a run that finds them stored copies them in place of running
+    ngspice, and says so in NAME.shared. outputs are the files that the deck writes in its folder."""
+    folder = Path(folder)
+    store = folder.parent.parent / SHARED_STORE
+    stored = store / shared_key(folder, deck_text)
+    files = [f"{name}.log", *outputs]
+    (folder / f"{name}.sp").write_text(deck_text)
+    if stored.is_dir():
+        for file in files:
+            shutil.copyfile(stored / file, folder / file)
+        source = (stored / "source").read_text().strip()
+        (folder / f"{name}.shared").write_text(f"ngspice did not run this deck here: the same deck ran in {source}\n")
+        return (folder / f"{name}.log").read_text(errors="replace")
+    text = run(folder, deck_text, name)
+    store.mkdir(exist_ok=True)
+    staging = store / f".{stored.name}.{os.getpid()}"
+    staging.mkdir()
+    for file in files:
+        shutil.copyfile(folder / file, staging / file)
+    (staging / "source").write_text(f"{folder}\n")
+    try:
+        os.rename(staging, stored)  # atomic: a run that finds the folder finds it whole
+    except OSError:
+        shutil.rmtree(staging)  # another run stored the same deck first
     return text
 
 

@@ -1,3 +1,4 @@
+import shutil
 import sys
 import tempfile
 import unittest
@@ -92,3 +93,89 @@ class SignoffPoint(unittest.TestCase):
         del environ["SIGNOFF_VDD"]
         with self.assertRaises(MeasureError):
             spice.Point(environ)
+
+
+class SharedRuns(unittest.TestCase):
+    """spice.run_shared runs a deck once per sign-off run and hands its record to the same deck
+    elsewhere; these run a two-resistor deck through ngspice."""
+
+    def folder(self, root, bench, point, part):
+        folder = Path(root) / "spec" / bench / point
+        folder.mkdir(parents=True)
+        (folder / "part.spice").write_text(part)
+        return folder
+
+    def deck(self, folder):
+        return (CASES / "divider_deck.sp").read_text().replace("{folder}", str(folder))
+
+    def out(self, folder):
+        return float((folder / "out.txt").read_text().split()[-1])
+
+    def test_the_same_deck_runs_once(self):
+        with tempfile.TemporaryDirectory() as root:
+            first = self.folder(root, "trim", "tt_temp_0", "r2 b 0 3k\n")
+            second = self.folder(root, "main", "tt", "r2 b 0 3k\n")
+            spice.run_shared(first, self.deck(first), "run", ["out.txt"])
+            spice.run_shared(second, self.deck(second), "run", ["out.txt"])
+            self.assertFalse((first / "run.shared").exists())
+            self.assertIn(str(first), (second / "run.shared").read_text())
+            self.assertAlmostEqual(self.out(first), 0.75)
+            self.assertAlmostEqual(self.out(second), 0.75)
+
+    def test_an_included_file_that_differs_runs_again(self):
+        with tempfile.TemporaryDirectory() as root:
+            first = self.folder(root, "trim", "tt", "r2 b 0 3k\n")
+            second = self.folder(root, "trim", "ss", "r2 b 0 1k\n")
+            spice.run_shared(first, self.deck(first), "run", ["out.txt"])
+            spice.run_shared(second, self.deck(second), "run", ["out.txt"])
+            self.assertFalse((second / "run.shared").exists())
+            self.assertAlmostEqual(self.out(second), 0.5)
+
+    def test_a_failed_run_is_not_stored(self):
+        with tempfile.TemporaryDirectory() as root:
+            # a second source across v1: ngspice stops on a singular matrix
+            folders = [self.folder(root, "trim", point, "v2 a 0 2\n") for point in ("tt", "ss")]
+            for folder in folders:
+                with self.assertRaises(MeasureError):
+                    spice.run_shared(folder, self.deck(folder), "run", ["out.txt"])
+                self.assertFalse((folder / "run.shared").exists())
+            self.assertEqual([p for p in (Path(root) / "spec" / spice.SHARED_STORE).glob("*")], [])
+
+    def test_a_missing_include_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = self.folder(root, "trim", "tt", "")
+            (folder / "part.spice").unlink()
+            with self.assertRaises(MeasureError):
+                spice.run_shared(folder, self.deck(folder), "run", ["out.txt"])
+
+
+class SearchHeader(unittest.TestCase):
+    def header(self, root, case):
+        folder = Path(root) / case
+        folder.mkdir()
+        shutil.copyfile(CASES / f"{case}.spice", folder / "header.spice")
+        point = spice.Point({"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                             "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": "1.08",
+                             "SIGNOFF_TEMP": "0"})
+        return rig.search_header(point).read_text()
+
+    def test_search_at_27_c_and_1v2(self):
+        with tempfile.TemporaryDirectory() as root:
+            text = self.header(root, "header_tt_0c")
+        self.assertIn(".temp 27\n", text)
+        self.assertIn(".param vdd=1.2\n", text)
+        self.assertNotIn(".temp 0", text)
+        self.assertNotIn("1.08", text)
+
+    def test_same_at_every_supply_and_temperature_of_a_corner(self):
+        with tempfile.TemporaryDirectory() as root:
+            self.assertEqual(self.header(root, "header_tt_0c"), self.header(root, "header_tt_70c"))
+
+    def test_corners_differ(self):
+        with tempfile.TemporaryDirectory() as root:
+            self.assertNotEqual(self.header(root, "header_tt_0c"), self.header(root, "header_ss_0c"))
+
+    def test_header_without_temperature_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            with self.assertRaises(MeasureError):
+                self.header(root, "header_no_temp")

@@ -1,0 +1,5 @@
+* ss_cold
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.option seed=1 method=gear maxord=1
+.temp 0
+.param vdd=1.08

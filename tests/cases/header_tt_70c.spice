@@ -1,0 +1,5 @@
+* tt temp=70 vdd=1.32
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.option seed=1 method=gear maxord=1
+.temp 70
+.param vdd=1.32

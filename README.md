@@ -137,7 +137,12 @@ The plain decks run as the sign-off's decks, with a Python `post` script where a
 more than ngspice's measures; the trim, main and burst benches are commands that write and run
 their own decks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the search as one run with the
 trim search's XSPICE gates, then each measurement as a run of the same netlist and sample without
-the logic, stopped at the spike. Runs and core-minutes are from that `.ci/run`
+the logic, stopped at the spike. The search runs at 27 C and 1.2 V whatever the run measures at, so
+its deck is the same at every supply and temperature of a corner or sample, and ss_cold shares
+ss's, ff_hot ff's: within one sign-off run, the first run to finish such a deck stores its record
+(`spec/.shared_runs`, emptied with the sign-off's output) and the other runs read it in place of
+running ngspice, each saying so in its `search.shared` (`rouvel/spice.py`, `run_shared`). Of the
+42 searches at the corners, 3 run; each mismatch sample runs its own. Runs and core-minutes are from that `.ci/run`
 (each run's first to last file, so the sum also holds some waiting on the shared cores).
 
 | bench | kind | what it measures | runs | core-minutes |

@@ -16,11 +16,11 @@ and input charge that arrives in that time is lost (some 50 fC at 50 nA), so the
 a constant input carries this dead time. A 1 nA leak empties an idle membrane. The charge to fire
 is set by the 4-bit trim code, which the trim search finds at 27 C and 1.2 V.
 
-The code and the trimmed charge hold for a constant 50 nA on one input. The detector fires
-0.57-0.81 us after the membrane crosses its switching point (tt, 27 C, 1.2 V, the 16 codes), so the
-same code needs more charge under a larger current and less under sparse 200 ns pulses, between
-which the membrane stands still: at tt, 27 C codes 0000, 1000 and 1111 need 219, 183 and 147 fC
-under a constant 200 nA, against 129, 111 and 86 fC under 50 nA. These figures are from the
+The code and the trimmed charge hold for a constant 50 nA on one input. Under 50 nA the detector
+fires 0.57-0.81 us after the membrane crosses its switching point (tt, 27 C, 1.2 V, the 16 codes),
+so the same code needs more charge under a larger current and less under sparse 200 ns pulses,
+between which the membrane stands still: at tt, 27 C codes 0000, 1000 and 1111 need 219, 183 and
+147 fC under a constant 200 nA, against 129, 111 and 86 fC under 50 nA. These figures are from the
 detector alone with the bias block and the latch, on the schematic (`make detector-law`, its tt,
 27 C point).
 
