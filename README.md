@@ -47,13 +47,11 @@ with the best figure of each row that is missed.
 ## Results
 
 From `.ci/run` (`make test`, which runs `signoff run signoff/neuron.toml`) on a clean clone of
-commit a5c5d47, with an empty HOME, on this machine's 8 cores: 33 min 37 s, 253.4 core-minutes,
-ending SIGNOFF OPEN; 15 of its 224 runs stopped on ngspice (solver settings below). The table is that run's `spec/table.md`
-(the same as from the runs of a91f73d, dd8ee08 and a202849, whose circuits and benches it shares).
-That run is over the 30 minutes that CI may take with the schematic: the same 224 runs took
-21 min 33 s to 22 min 14 s (164.8 core-minutes) in those three earlier runs, every bench about
-1.5 times as long here, and eight pulse runs at tt side by side took 17 to 20 s each just after
-it, against 28 s a run on average (over its corners and samples) within it. The runs were not cut. Every figure is from the
+commit bbe39ac, with an empty HOME, on this machine's 8 cores: 16 min 1 s, 124.3 core-minutes,
+ending SIGNOFF OPEN; 15 of its 224 runs stopped on ngspice (solver settings below). The table is
+that run's `spec/table.md`; its figures are those of the runs of a91f73d, dd8ee08, a202849 and
+a5c5d47, whose circuits and benches it shares (bbe39ac shares the trim search between runs and
+puts the hot, low-supply mirror row at the head of the project's rows). Every figure is from the
 schematic: the leaf cells `cells/*.spice` with `cells/core.spice` and `cells/neuron.spice`; no
 layout is drawn yet. "Worst" is the figure nearest its limit over the runs of the row, "Where"
 the corner, supply, temperature or mismatch sample that gave it. A row marked missed or not
@@ -94,6 +92,7 @@ measured stands on `signoff/pending` with its reason.
 | Hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Setup slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Charge into mem at the end of a 12-pulse burst after idle, against the charge sent, in % of the sent charge, at ff, 70 C and 1.08 V | at least -2, at most 2 | -2.412 | % | ff_hot temp=70 vdd=1.08 | -2.412 | -2.412 | missed on the schematic |
 | Whole circuit, trim logic acting: charge to fire from 50 nA, 200 ns pulses over the four inputs, first pulse after 1 ms of idle with reset released | at least 80, at most 120 |  | fC |  |  |  | not measured |
 | Output pulses for one crossing of the switching point | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Output pulses in an idle millisecond after the release of reset | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -101,7 +100,6 @@ measured stands on `signoff/pending` with its reason.
 | Time from the release of the power-on hold to the trim search's first trial, start asserted 2 us into the supply ramp | at least 0 | 17.843 | us | ss | 17.843 | 22.49 | met on the schematic |
 | Highest membrane voltage from 35 to 60 us after the start of the supply ramp, after the hold has let go, idle inputs | at most 0.05 | 0.020679 | V | ff_hot | 0.00031022 | 0.020679 | met on the schematic |
 | Charge into mem at the end of a 12-pulse burst after idle, against the charge sent, in % of the sent charge | at least -2, at most 2 | -1.6179 | % | ff_hot | -1.6179 | 0.48163 | met on the schematic |
-| Charge into mem at the end of a 12-pulse burst after idle, against the charge sent, in % of the sent charge, at ff, 70 C and 1.08 V | at least -2, at most 2 | -2.412 | % | ff_hot temp=70 vdd=1.08 | -2.412 | -2.412 | missed on the schematic |
 | Largest gain error of the mirror for mem from 0 to 0.6 V | at least -2, at most 2 | 0.61194 | % | ff_hot | 0.38351 | 0.61194 | met on the schematic |
 | Current the idle mirror delivers to mem, its standing current cancelled | at most 0.1 | 0.076843 | nA | ff_hot | 0.017566 | 0.076843 | met on the schematic |
 | Pin voltage with 200 nA in all (headroom for the synapse sinks) | at least 0.3 | 0.36013 | V | ss_cold | 0.36013 | 0.85079 | met on the schematic |
@@ -141,23 +139,26 @@ the logic, stopped at the spike. The search runs at 27 C and 1.2 V whatever the 
 its deck is the same at every supply and temperature of a corner or sample, and ss_cold shares
 ss's, ff_hot ff's: within one sign-off run, the first run to finish such a deck stores its record
 (`spec/.shared_runs`, emptied with the sign-off's output) and the other runs read it in place of
-running ngspice, each saying so in its `search.shared` (`rouvel/spice.py`, `run_shared`). Of the
-42 searches at the corners, 3 run; each mismatch sample runs its own. Runs and core-minutes are from that `.ci/run`
+running ngspice, each saying so in its `search.shared` (`rouvel/spice.py`, `run_shared`). The key
+holds the cells file, whose first line names the bench, so trim, main and burst do not share with
+each other, and two runs that start the same deck together both run it: in the run above, 12 of
+the 42 searches at the corners ran ngspice (3 of trim's 32, main's 5, 4 of burst's 5). Each
+mismatch sample runs its own. Runs and core-minutes are from that `.ci/run`
 (each run's first to last file, so the sum also holds some waiting on the shared cores).
 
 | bench | kind | what it measures | runs | core-minutes |
 |---|---|---|---|---|
-| trim | command (`benches/trim.py`) | the search at 27 C and 1.2 V from the supply ramp, then the charge to fire under 50 nA on the code found at the point's supply and temperature; at 27 C and 1.2 V at each process corner also the charge before trim, at code 1000 | 62 (3 stopped) | 122.7 |
-| main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses on each input every 1 us, the inputs 250 ns apart (40 nA on average), flowing from 2 us before the release | 5 | 9.2 |
-| burst | command (`benches/main.py --after-idle`) | the search, then 50 nA, 200 ns pulses on each input every 1 us, the inputs 250 ns apart (40 nA on average), the first pulse 1 ms after the release | 5 (1 stopped) | 8.7 |
-| sweep | deck (`benches/sweep.sp`, post `benches/sweep_post.py`) | charge to fire for all 16 codes, one 6 us frame a code (2 us of it reset) | 35 (8 stopped) | 47.8 |
-| detector | deck (`benches/detector.sp`, post `benches/detector_post.py`) | vdd_det current at codes 0000 and 0001 (the worst of the 16): switching point found, then 1 V/ms up to it and resting there | 35 (2 stopped) | 24.1 |
-| pulse | deck (`benches/pulse.sp`, post `benches/pulse_post.py`) | output pulse width into 100 fF, spikes per crossing | 35 (1 stopped) | 16.4 |
-| mirror | deck (`benches/mirror.sp`, post `benches/mirror_post.py`) | burst after idle, gain over mem, idle error, pin headroom, pin steps (both edges, large and small, and steps near 1 and 5 nA on a third mirror) | 6 | 21.9 |
-| powerup | deck (`benches/powerup.sp`) | 10 us ramp from nothing, run to 60 us: output peak, mem at 15 us and from 35 to 60 us | 5 | 1.4 |
-| supply | deck (`benches/supply.sp`, post `benches/supply_post.py`) | average supply current over a millisecond with one 12-pulse burst, spikes idle and per burst | 1 | 0.9 |
-| leak | deck (`benches/leak.sp`) | leak current for mem 0.1-0.5 V (DC) | 35 | 0.2 |
-| all |  |  | 224 (15 stopped) | 253.4 |
+| trim | command (`benches/trim.py`) | the search at 27 C and 1.2 V from the supply ramp, then the charge to fire under 50 nA on the code found at the point's supply and temperature; at 27 C and 1.2 V at each process corner also the charge before trim, at code 1000 | 62 (3 stopped) | 42.6 |
+| main | command (`benches/main.py`) | the search, then 50 nA, 200 ns pulses on each input every 1 us, the inputs 250 ns apart (40 nA on average), flowing from 2 us before the release | 5 | 5.7 |
+| burst | command (`benches/main.py --after-idle`) | the search, then 50 nA, 200 ns pulses on each input every 1 us, the inputs 250 ns apart (40 nA on average), the first pulse 1 ms after the release | 5 (1 stopped) | 5.6 |
+| sweep | deck (`benches/sweep.sp`, post `benches/sweep_post.py`) | charge to fire for all 16 codes, one 6 us frame a code (2 us of it reset) | 35 (8 stopped) | 29.7 |
+| detector | deck (`benches/detector.sp`, post `benches/detector_post.py`) | vdd_det current at codes 0000 and 0001 (the worst of the 16): switching point found, then 1 V/ms up to it and resting there | 35 (2 stopped) | 14.5 |
+| pulse | deck (`benches/pulse.sp`, post `benches/pulse_post.py`) | output pulse width into 100 fF, spikes per crossing | 35 (1 stopped) | 9.1 |
+| mirror | deck (`benches/mirror.sp`, post `benches/mirror_post.py`) | burst after idle, gain over mem, idle error, pin headroom, pin steps (both edges, large and small, and steps near 1 and 5 nA on a third mirror) | 6 | 15.6 |
+| powerup | deck (`benches/powerup.sp`) | 10 us ramp from nothing, run to 60 us: output peak, mem at 15 us and from 35 to 60 us | 5 | 0.9 |
+| supply | deck (`benches/supply.sp`, post `benches/supply_post.py`) | average supply current over a millisecond with one 12-pulse burst, spikes idle and per burst | 1 | 0.6 |
+| leak | deck (`benches/leak.sp`) | leak current for mem 0.1-0.5 V (DC) | 35 | 0.1 |
+| all |  |  | 224 (15 stopped) | 124.3 |
 
 Every transient bench starts the circuit from a 10 us supply ramp with nothing charged (`uic`):
 ngspice finds no reliable DC operating point for the nA bias. Reset is released 30 us after the

@@ -41,7 +41,7 @@ Subcircuit: `neuron vdd vss iref in1 in2 in3 in4 trim3 trim2 trim1 trim0 rst spi
 ## Figures
 
 Every row of the specification and of the project's own configuration, from the `.ci/run` sign-off run of
-commit a5c5d47 (schematic; see the README for how it was run). "Where" names the corner, supply,
+commit bbe39ac (schematic; see the README for how it was run). "Where" names the corner, supply,
 temperature or mismatch sample of the worst value.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -79,6 +79,7 @@ temperature or mismatch sample of the worst value.
 | Hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Setup slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Charge into mem at the end of a 12-pulse burst after idle, against the charge sent, in % of the sent charge, at ff, 70 C and 1.08 V | at least -2, at most 2 | -2.412 | % | ff_hot temp=70 vdd=1.08 | -2.412 | -2.412 | missed on the schematic |
 | Whole circuit, trim logic acting: charge to fire from 50 nA, 200 ns pulses over the four inputs, first pulse after 1 ms of idle with reset released | at least 80, at most 120 |  | fC |  |  |  | not measured |
 | Output pulses for one crossing of the switching point | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Output pulses in an idle millisecond after the release of reset | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -86,7 +87,6 @@ temperature or mismatch sample of the worst value.
 | Time from the release of the power-on hold to the trim search's first trial, start asserted 2 us into the supply ramp | at least 0 | 17.843 | us | ss | 17.843 | 22.49 | met on the schematic |
 | Highest membrane voltage from 35 to 60 us after the start of the supply ramp, after the hold has let go, idle inputs | at most 0.05 | 0.020679 | V | ff_hot | 0.00031022 | 0.020679 | met on the schematic |
 | Charge into mem at the end of a 12-pulse burst after idle, against the charge sent, in % of the sent charge | at least -2, at most 2 | -1.6179 | % | ff_hot | -1.6179 | 0.48163 | met on the schematic |
-| Charge into mem at the end of a 12-pulse burst after idle, against the charge sent, in % of the sent charge, at ff, 70 C and 1.08 V | at least -2, at most 2 | -2.412 | % | ff_hot temp=70 vdd=1.08 | -2.412 | -2.412 | missed on the schematic |
 | Largest gain error of the mirror for mem from 0 to 0.6 V | at least -2, at most 2 | 0.61194 | % | ff_hot | 0.38351 | 0.61194 | met on the schematic |
 | Current the idle mirror delivers to mem, its standing current cancelled | at most 0.1 | 0.076843 | nA | ff_hot | 0.017566 | 0.076843 | met on the schematic |
 | Pin voltage with 200 nA in all (headroom for the synapse sinks) | at least 0.3 | 0.36013 | V | ss_cold | 0.36013 | 0.85079 | met on the schematic |
