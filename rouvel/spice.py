@@ -65,10 +65,11 @@ def run(folder, deck_text, name="run"):
 
 # SHARED RUNS
 # The trim search runs at 27 C and 1.2 V whatever supply and temperature its run measures at, so
-# within one sign-off run the trim, main and burst benches would repeat the same search deck, byte
-# for byte, at every point of a corner (ss and ss_cold share one, as do ff and ff_hot): 42 searches
-# of which 3 differ, beside the 30 mismatch samples' own. run_shared runs such a deck once and hands
-# its record to the other runs. The store sits beside the benches' folders in the sign-off's output
+# within one sign-off run a bench would repeat the same search deck, byte for byte, at every point
+# of a corner (ss and ss_cold share one, as do ff and ff_hot): the trim bench's 32 corner runs hold
+# 3 different searches, beside the 30 mismatch samples' own. The main and burst benches' decks
+# differ from the trim bench's in the first line of signoff's cells file, which names the bench.
+# run_shared runs such a deck once and hands its record to the other runs. The store sits beside the benches' folders in the sign-off's output
 # (spec/.shared_runs), which signoff empties at the start of every run, so it never outlives the
 # kit and ngspice that made it. The key is the deck's text, with the run's folder taken out, and the
 # text of every file it includes; a run that failed is not stored, and the next run with the same
